@@ -1,0 +1,66 @@
+runab function: each channel selected in turn, settled pad error
+
+.include $ROOT/cells/runab.spice
+.include $ROOT/benches/include/reference.spice
+
+Vdd vdd 0 {vdd}
+Vref vdd_ref 0 {vdd}
+Vss vss 0 0
+Xref iref vdd vdd_ref vss bench_iref
+
+* inputs behind their 2 kOhm sources
+V0 src0 0 0.3
+V1 src1 0 0.7
+V2 src2 0 1.1
+V3 src3 0 1.5
+R0 src0 in0 2k
+R1 src1 in1 2k
+R2 src2 in2 2k
+R3 src3 in3 2k
+
+* disabled, enabled on in0, then in1, in2, in3, then disabled again
+Ven en 0 pwl(0 0 1u 0 1.003u {vdd} 21u {vdd} 21.003u 0)
+Vsel0 sel0 0 pwl(0 0 6u 0 6.003u {vdd} 11u {vdd} 11.003u 0 16u 0 16.003u {vdd})
+Vsel1 sel1 0 pwl(0 0 11u 0 11.003u {vdd})
+
+Xdut in0 in1 in2 in3 sel1 sel0 en iref pad vdd vss runab
+
+* pad load
+Cload pad 0 7.5p
+Rload pad mid 100k
+Vmid mid 0 1.5
+
+.control
+set num_threads=1
+save v(pad)
+tran 2n 25u
+
+* settled error over the last microsecond of each window
+meas tran pad0 avg v(pad) from=5u to=6u
+meas tran pad1 avg v(pad) from=10u to=11u
+meas tran pad2 avg v(pad) from=15u to=16u
+meas tran pad3 avg v(pad) from=20u to=21u
+meas tran pad_off avg v(pad) from=24.5u to=25u
+let error0 = abs(pad0 - 0.3) * 1e3
+let error1 = abs(pad1 - 0.7) * 1e3
+let error2 = abs(pad2 - 1.1) * 1e3
+let error3 = abs(pad3 - 1.5) * 1e3
+let error = error0
+if error1 > error
+  let error = error1
+end
+if error2 > error
+  let error = error2
+end
+if error3 > error
+  let error = error3
+end
+echo "error_mv = $&error"
+echo "in0_error_mv = $&error0"
+echo "in1_error_mv = $&error1"
+echo "in2_error_mv = $&error2"
+echo "in3_error_mv = $&error3"
+echo "pad_disabled_v = $&pad_off"
+.endc
+
+.end

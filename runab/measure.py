@@ -1,0 +1,75 @@
+import argparse
+import sys
+
+import numpy as np
+
+from runab import MeasurementError, loopgain, rawfile, spectrum
+
+LOOP_VECTORS = ["v(fb_drv)", "v(fb_in)", "i(Vinj)"]
+
+
+def measure_thd(arguments):
+    record = rawfile.read(arguments.raw, [arguments.signal], "Transient Analysis")
+    figures = spectrum.thd(record.axis, record.vectors[arguments.signal], f0=arguments.f0,
+                           settle=arguments.settle, periods=arguments.periods,
+                           harmonics=arguments.harmonics)
+    return figures, []
+
+
+def measure_loop(arguments):
+    voltage_run = rawfile.read(arguments.raw_v, LOOP_VECTORS, "AC Analysis")
+    current_run = rawfile.read(arguments.raw_i, LOOP_VECTORS, "AC Analysis")
+    if (voltage_run.axis.shape != current_run.axis.shape
+            or not np.allclose(voltage_run.axis, current_run.axis, rtol=1e-9, atol=0)):
+        raise MeasurementError(f"frequencies differ between {voltage_run.path} and {current_run.path}")
+
+    gain = loopgain.loop_gain(*(voltage_run.vectors[name] for name in LOOP_VECTORS),
+                              *(current_run.vectors[name] for name in LOOP_VECTORS))
+    figures = loopgain.margins(voltage_run.axis, gain)
+
+    notes = []
+    if figures["gain_margin_db"] is None:
+        del figures["gain_margin_db"]
+        notes.append(f"# no gain margin: the phase of T stays above -180 deg "
+                     f"up to {voltage_run.axis[-1]:.4g} Hz")
+    return figures, notes
+
+
+def parser():
+    main = argparse.ArgumentParser(prog="python3 -m runab.measure",
+                                   description="Figures from ngspice raw files of the RUNAB testbenches.")
+    commands = main.add_subparsers(dest="command", required=True)
+
+    thd = commands.add_parser("thd", help="harmonic distortion of a transient record")
+    thd.add_argument("raw")
+    thd.add_argument("--signal", default="v(pad)")
+    thd.add_argument("--f0", type=float, default=1e6, help="tone frequency (Hz)")
+    thd.add_argument("--settle", type=float, default=3e-6, help="start of the record (s)")
+    thd.add_argument("--periods", type=int, default=8)
+    thd.add_argument("--harmonics", type=int, default=9, help="highest harmonic counted")
+    thd.set_defaults(measure=measure_thd)
+
+    loop = commands.add_parser("loop", help="loop gain from the voltage and current injection runs")
+    loop.add_argument("raw_v")
+    loop.add_argument("raw_i")
+    loop.set_defaults(measure=measure_loop)
+    return main
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        figures, notes = arguments.measure(arguments)
+    except MeasurementError as error:
+        print(f"runab.measure {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from runab import MeasurementError
+
+SAMPLES_PER_PERIOD = 1024
+
+
+def coherent_record(time, signal, f0, settle, periods, harmonics):
+    """Resample exactly `periods` periods of f0 from `settle` onto a uniform grid.
+
+    A cubic spline is used instead of straight lines between the simulator's uneven
+    steps. At 5 ns steps on a 1 MHz tone a straight line departs from the sine by
+    -78 dBc and the spline by -170 dBc, so the spline keeps every harmonic that the
+    resampling adds far below -100 dBc whatever the step pattern.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if f0 <= 0 or settle < 0 or periods < 1 or int(periods) != periods:
+        raise MeasurementError(f"invalid record: f0 {f0} Hz, settle {settle} s, {periods} periods")
+    if not 3 <= harmonics <= SAMPLES_PER_PERIOD // 8:
+        raise MeasurementError(f"harmonics must lie between 3 and {SAMPLES_PER_PERIOD // 8}")
+    if time.shape != signal.shape or time.size < 4:
+        raise MeasurementError("time and signal must be vectors of equal length, 4 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("the record holds values that are not finite")
+
+    # ngspice can repeat a time point at a breakpoint, the spline needs distinct ones
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise MeasurementError("time runs backwards in the record")
+    keep = np.append(steps > 0, True)
+    time, signal = time[keep], signal[keep]
+
+    period = 1.0 / f0
+    start = settle
+    stop = settle + periods * period
+    tolerance = 1e-6 * period
+    if time[0] > start + tolerance or time[-1] < stop - tolerance:
+        raise MeasurementError(
+            f"record covers {time[0]:.6g} to {time[-1]:.6g} s, "
+            f"the measurement needs {start:.6g} to {stop:.6g} s")
+
+    inside = slice(max(np.searchsorted(time, start, side="right") - 1, 0),
+                   np.searchsorted(time, stop, side="left") + 1)
+    largest_step = np.max(np.diff(time[inside]))
+    if largest_step > period / (4 * harmonics):
+        raise MeasurementError(
+            f"time step of {largest_step:.3g} s is too coarse for harmonic {harmonics} of {f0:.6g} Hz")
+
+    # a few points either side keep the spline's end conditions out of the record
+    first = max(inside.start - 3, 0)
+    time, signal = time[first:inside.stop + 3], signal[first:inside.stop + 3]
+
+    count = int(periods) * SAMPLES_PER_PERIOD
+    grid = start + np.arange(count) * (period / SAMPLES_PER_PERIOD)
+    return CubicSpline(time, signal)(grid)
+
+
+def harmonic_amplitudes(record, periods, harmonics):
+    """Peak amplitudes of the fundamental and harmonics 2 to `harmonics` of a coherent record."""
+    record = record - np.mean(record)
+    spectrum = np.fft.rfft(record)
+    bins = int(periods) * np.arange(1, harmonics + 1)
+    return 2.0 * np.abs(spectrum[bins]) / record.size
+
+
+def thd(time, signal, f0=1e6, settle=3e-6, periods=8, harmonics=9):
+    """THD, HD2, HD3 (dBc) and the fundamental's peak amplitude (V) of a transient record."""
+    record = coherent_record(time, signal, f0, settle, periods, harmonics)
+    amplitudes = harmonic_amplitudes(record, periods, harmonics)
+    fundamental = amplitudes[0]
+
+    # the fundamental must carry most of the power, otherwise f0 or the signal is wrong
+    power = np.mean((record - np.mean(record)) ** 2)
+    if fundamental < 1e-9 or fundamental ** 2 / 2 < 0.5 * power:
+        share = 0.0 if power == 0 else fundamental ** 2 / 2 / power
+        raise MeasurementError(
+            f"no fundamental at {f0:.6g} Hz: it carries {100 * share:.3g} % of the signal power")
+
+    # harmonics are floored at -300 dBc so that an ideal record still prints a number
+    ratios = np.maximum(amplitudes[1:] / fundamental, 1e-15)
+    return {
+        "thd_dbc": 20 * np.log10(np.sqrt(np.sum(ratios ** 2))),
+        "hd2_dbc": 20 * np.log10(ratios[0]),
+        "hd3_dbc": 20 * np.log10(ratios[1]),
+        "amplitude_v": fundamental,
+    }
