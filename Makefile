@@ -15,11 +15,11 @@ build: sizing
 tables: build/gmid/done
 
 build/gmid/done: scripts/gmid.py
-	$(PYTHON) scripts/gmid.py --out build/gmid
+	$(PYTHON) scripts/gmid.py
 	touch $@
 
 sizing: tables
-	$(PYTHON) scripts/sizing.py --tables build/gmid
+	$(PYTHON) scripts/sizing.py
 
 # whole port at the typical corner, with the results table
 typical:

@@ -1,0 +1,81 @@
+.subckt runab_opamp inp inn out pbias pd pdb vdd vss
+
+* input pair, bulk on the tail
+* gm/id 14 at 40 uA, 150 um2 each for offset
+XM1 mirror inn tail tail sg13_hv_pmos w=187.15u l=0.8u ng=19
+XM2 first inp tail tail sg13_hv_pmos w=187.15u l=0.8u ng=19
+
+* mirror load
+* gm/id 8 at 40 uA, 1 um long to keep c1 small
+XM3 mirror mirror vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM4 first mirror vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+
+* second stage
+* 15 units of m4 for 600 uA at the density of m4
+XM5_1 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_2 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_3 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_4 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_5 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_6 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_7 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_8 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_9 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_10 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_11 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_12 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_13 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_14 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_15 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+
+* output source
+* 30 units of the pbias diode for 600 uA
+XM6_1 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_2 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_3 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_4 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_5 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_6 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_7 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_8 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_9 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_10 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_11 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_12 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_13 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_14 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_15 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_16 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_17 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_18 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_19 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_20 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_21 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_22 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_23 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_24 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_25 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_26 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_27 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_28 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_29 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM6_30 out pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+
+* tail source
+* 4 units for 80 uA, 2 um long holds the tail within 0.5 % over 1 Vpp
+XM7_1 tail pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM7_2 tail pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM7_3 tail pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+XM7_4 tail pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
+
+* compensation
+* 1.95 pF, set on the loop bench for phase margin at ff_cold
+XCC out comp cap_cmim w=36u l=36u
+* about 1.07 kOhm, zero placed near the second pole
+XRZ comp first vss rppd w=2u l=8u
+
+* power-down
+* minimum size, only holds the m5 gate at vss
+XMPD first pd vss vss sg13_hv_nmos w=1u l=0.45u
+
+.ends runab_opamp
