@@ -7,6 +7,8 @@ XMEN iref pdb diode vss sg13_hv_nmos w=4u l=0.45u
 XMD diode diode vss vss sg13_hv_nmos w=8.2u l=2u
 * minimum size, discharges the diode when disabled
 XMDOFF diode pd vss vss sg13_hv_nmos w=1u l=0.45u
+* holds the released pin at vdd, where the reference leaves it, so it never floats on leakage
+XMPUREF iref pdb vdd vdd sg13_hv_pmos w=0.6u l=0.4u
 
 * 2:1 mirror
 * two units of the diode for 20 uA

@@ -77,5 +77,7 @@ XRZ comp first vss rppd w=2u l=8u
 * power-down
 * minimum size, only holds the m5 gate at vss
 XMPD first pd vss vss sg13_hv_nmos w=1u l=0.45u
+* holds the input at vss: with every channel open, mux_out would float on leakage alone
+XMPDIN inp pd vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 .ends runab_opamp

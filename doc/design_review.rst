@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it, with only the
+specification and the plan at hand. Each finding below has a failing case, a severity, the fix
+taken into the design and the bench or test that now covers it. A second reading of the plan
+followed (findings S1 and S2). Its cases were checked by simulation as described in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The second pole ignored C1 on the M5 gate. With M3 to M5 at L = 2 um, Cgs5 reaches
+       1.3 to 2.5 pF, p2 falls to about 43 MHz against a GBW of 39 MHz, and the follower's
+       phase margin comes to 48 to 54 deg, below 55 deg. A larger Cc cannot help, because p2
+       never exceeds gm5/(C1 + CL').
+     - serious
+     - M3, M4 and M5 short (L about 1 um) with 600 uA in the second stage, and Cc sized from
+       the exact pole expression with C1 counted.
+     - loop bench at every corner (rows dc_gain and phase_margin)
+   * - R2
+     - THD shares were added as powers at tt. Harmonics of one tone add as amplitudes, and at
+       ss_hot, where GBW is lowest, the sum reaches -60.2 to -58 dBc.
+     - serious
+     - Shares of -76 dBc (mux), -70 dBc (buffer) and -85 dBc (pad stage) summed as amplitudes
+       at ss_hot. GBW is held by a high second pole, and the tail current source is long so
+       that gm1 does not follow the common mode.
+     - thd bench at every corner (rows thd and thd_stretch)
+   * - R3
+     - One complementary net drove both the series PMOS gates and the shunt, with only one
+       slow edge. On a channel change the shunt closed while the series NMOS still conducted,
+       pulling the observed input toward vss, and the incoming PMOS closed while the outgoing
+       NMOS conducted, joining two inputs. Skew between sel0 and sel1 decoded a third channel.
+     - serious
+     - Three drives per channel (gn, gp, sh) from a break-before-make generator.
+     - select bench over all twelve channel changes with skewed select edges, at every corner
+       (project goals on its figures)
+   * - R4
+     - The 10 uA reference kept flowing into the iref diode while disabled, ten times the
+       disabled current limit. The row passed only because the bench returned the reference
+       elsewhere.
+     - serious
+     - An NMOS enable switch in series with the iref diode. Every bench draws the reference
+       from vdd through a PMOS mirror whose output cannot rise above vdd.
+     - supply and disabled benches, which also print the iref pin voltage
+   * - R5
+     - An undriven en or select pin sits near mid-supply, where an hv inverter draws tens of
+       uA, and a floating en leaves the port half enabled.
+     - minor
+     - A weak pull-down on en, and the select inputs gated by en in NAND2 gates.
+     - disabled bench, with both select pins held at mid-supply
+   * - R6
+     - The model's distortion terms were all odd, while the port's main harmonic is HD2.
+     - minor
+     - A fitted second-order term in the model, and HD2 and HD3 compared with the transistor
+       thd bench at one corner.
+     - model bench (not built yet, listed as pending)
+   * - R7
+     - M5 was given its own gm/ID although the offset condition at equal L forces the current
+       density of M4.
+     - minor
+     - The sizing script enforces I5/I4 = (W/L)5/(W/L)4 at equal L, and gm5 follows from M4.
+     - sizing script output, offset bench
+   * - S1
+     - The disabled rows seemed to be judged only at ss_hot, the lowest-leakage corner at
+       85 C, while fast silicon at 3.6 V and 85 C leaks about ten times more.
+     - wrong
+     - None needed. Both disabled rows carry a temperature of 85 C that the sign-off applies
+       at every corner, so the disabled bench already runs at ff, 3.6 V and 85 C (the ff_cold
+       corner taken to 85 C).
+     - disabled bench at ff_cold with the temperature at 85 C
+   * - S2
+     - S2_PLACEHOLDER
+     - S2_SEVERITY
+     - S2_FIX
+     - S2_COVER
