@@ -77,7 +77,11 @@ column.
        corner taken to 85 C).
      - disabled bench at ff_cold with the temperature at 85 C
    * - S2
-     - S2_PLACEHOLDER
-     - S2_SEVERITY
-     - S2_FIX
-     - S2_COVER
+     - A mirror of 40 um² (M3, M4) with M5 at 15 units makes C1 about four times the planned
+       0.5 pF and pulls p2 down to about 47 MHz. On the loop bench a 40 um² mirror held at
+       gm/ID 8 gave C1 of 1.63 pF and a phase margin of 54.4 deg at tt and 47.6 deg at
+       ff_cold.
+     - serious
+     - M3 and M4 at 14.7 um² (gm/ID 8 at L = 1 um), which gives C1 of 0.66 pF. The offset
+       sigma over 30 samples is 1.34 mV, within the 3 mV limit.
+     - loop bench at every corner, offset bench with 30 samples at tt
