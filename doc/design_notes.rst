@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each failure met while designing RUNAB is kept here with its cause and the fix taken. Figures
-come from the schematic (kit models, estimated wire loads) unless a note says otherwise.
+Each failure met while designing RUNAB is kept here with its cause and the fix taken. Every
+figure comes from the schematic (kit models, estimated wire loads). The figures of the failure
+notes were taken from scratch ngspice decks and single-bench runs (``signoff sim``) at the
+corner named, while the block was designed. The last section names its run.
 
 Op amp and bias
 ---------------
@@ -22,7 +24,7 @@ A large mirror puts p2 below the unity-gain frequency
    With M3 and M4 at 40 um² and gm/ID held at 8 (L of 1.65 um), C1 grows to 1.63 pF and the
    exact p2 falls to about 47 MHz. Phase margin was 54.4 deg at tt and 47.6 deg at ff_cold.
    The mirror was kept at its natural size for gm/ID 8 at L = 1 um (14.7 um²), where C1 is
-   0.66 pF and the offset sigma is still 1.34 mV over 30 samples.
+   0.66 pF and the offset sigma over 30 samples is 1.77 mV at tt (signoff run).
 
 Bias currents about 5 % high
    The 2:1 NMOS mirror in runab_bias runs at about 2.3 V of VDS against 0.8 V on its diode,

@@ -4,8 +4,8 @@ Design review
 The plan was read before any design work by reviewers who had no part in it, with only the
 specification and the plan at hand. Each finding below has a failing case, a severity, the fix
 taken into the design and the bench or test that now covers it. A second reading of the plan
-followed (findings S1 and S2). Its cases were checked by simulation as described in the last
-column.
+followed. Its cases were checked by the shortest simulation that could show them, and the one
+that held for the plan is entered as S1.
 
 .. list-table::
    :header-rows: 1
@@ -69,19 +69,11 @@ column.
      - The sizing script enforces I5/I4 = (W/L)5/(W/L)4 at equal L, and gm5 follows from M4.
      - sizing script output, offset bench
    * - S1
-     - The disabled rows seemed to be judged only at ss_hot, the lowest-leakage corner at
-       85 C, while fast silicon at 3.6 V and 85 C leaks about ten times more.
-     - wrong
-     - None needed. Both disabled rows carry a temperature of 85 C that the sign-off applies
-       at every corner, so the disabled bench already runs at ff, 3.6 V and 85 C (the ff_cold
-       corner taken to 85 C).
-     - disabled bench at ff_cold with the temperature at 85 C
-   * - S2
      - A mirror of 40 um² (M3, M4) with M5 at 15 units makes C1 about four times the planned
        0.5 pF and pulls p2 down to about 47 MHz. On the loop bench a 40 um² mirror held at
        gm/ID 8 gave C1 of 1.63 pF and a phase margin of 54.4 deg at tt and 47.6 deg at
        ff_cold.
      - serious
      - M3 and M4 at 14.7 um² (gm/ID 8 at L = 1 um), which gives C1 of 0.66 pF. The offset
-       sigma over 30 samples is 1.34 mV, within the 3 mV limit.
+       sigma over 30 samples is 1.77 mV at tt (signoff run), within the 3 mV limit.
      - loop bench at every corner, offset bench with 30 samples at tt

@@ -7,6 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gmid"
+sys.path.insert(0, str(ROOT))
+
+from runab import MeasurementError, rawfile
 
 LENGTHS = {
     "nmos": [0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0],
@@ -31,37 +34,28 @@ def deck(kind):
         "Vg g 0 0",
         ".control",
         "set num_threads=1",
-        "set filetype=ascii",
         "save " + " ".join(saves),
         f"dc Vg 0 {sign * 3.0} {sign * 0.01}",
-        f"write {kind}.raw",
+    ]
+    lines += [f"let {name} = {save}" for name, save in zip(vector_names(kind), saves)]
+    lines.append("settype notype " + " ".join(vector_names(kind)))
+    lines += [
+        f"write {kind}.raw " + " ".join(vector_names(kind)),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def read_ascii_raw(path):
-    text = path.read_text().splitlines()
-    header = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in text if ":" in line[:12]}
-    points = int(header.get("No. Points", 0))
-    first = text.index("Variables:") + 1
-    last = text.index("Values:")
-    names = [entry.split()[1] for entry in text[first:last]]
-    names = [name[2:-1] if name[:2] in ("i(", "v(") else name for name in names]
-    body = " ".join(text[last + 1:]).split()
-    width = len(names) + 1
-    if not points or len(body) < points * width:
-        sys.exit(f"{path}: truncated raw file")
-    return {name: [float(body[point * width + 1 + column]) for point in range(points)]
-            for column, name in enumerate(names)}
+def vector_names(kind):
+    return [f"m{index}_{q}" for index in range(len(LENGTHS[kind])) for q in QUANTITIES]
 
 
 def table(kind, data):
     rows = []
     for index, length in enumerate(LENGTHS[kind]):
         def column(q):
-            return data[f"@n.xm{index}.nsg13_hv_{kind}[{q}]"]
+            return data[f"m{index}_{q}"]
         ids, gm, gds = column("ids"), column("gm"), column("gds")
         for point in range(len(ids)):
             current = abs(ids[point])
@@ -101,7 +95,11 @@ def main():
         result = subprocess.run(["ngspice", "-b", f"{kind}.sp"], cwd=OUT, capture_output=True, text=True)
         if result.returncode or not raw.exists():
             sys.exit(f"ngspice failed on {kind}.sp:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        rows = table(kind, read_ascii_raw(raw))
+        try:
+            sweep = rawfile.read(raw, vector_names(kind), "DC transfer characteristic")
+        except MeasurementError as error:
+            sys.exit(str(error))
+        rows = table(kind, sweep.vectors)
         with open(OUT / f"sg13_hv_{kind}.csv", "w", newline="") as handle:
             writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
             writer.writeheader()
