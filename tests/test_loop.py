@@ -8,36 +8,19 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from runab import MeasurementError, measure
+from runab import MeasurementError
 from runab.loopgain import loop_gain, margins
 from runab.measure import LOOP_VECTORS
 from runab.rawfile import RawFileError, read
 
-CASES = Path(__file__).parent / "cases"
+from conftest import run, simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # element values of loop_two_pole.cir
 GM1, R1, C1 = 1e-3, 1e6, 159.1549e-12
 GM2, R2, C2 = 1e-3, 1e3, 159.1549e-12
 ROUT, RIN = 1e3, 2e3
-
-
-def simulate(deck, folder):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH"
-    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
-                            env=dict(os.environ, HOME=str(folder)),
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
-
-
-def run(arguments, folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = measure.main(arguments)
-    output = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
-    return status, {name: float(value) for name, value in figures.items()}, output
 
 
 def two_pole(dc_gain, p1, p2):

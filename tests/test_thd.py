@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from runab import MeasurementError, measure, spectrum
+from runab import MeasurementError, spectrum
 from runab.rawfile import RawFileError, read
 
-CASES = Path(__file__).parent / "cases"
+from conftest import run, simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 
 HD2 = 10 ** (-62 / 20)
@@ -18,29 +18,11 @@ HD3 = 10 ** (-70 / 20)
 THD = 20 * np.log10(np.hypot(HD2, HD3))
 
 
-def simulate(deck, folder):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH"
-    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
-                            env=dict(os.environ, HOME=str(folder)),
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
-
-
 def cut_in_data(source, target):
     content = source.read_bytes()
     start = content.index(b"Binary:\n") + len(b"Binary:\n")
     target.write_bytes(content[:start + (len(content) - start) // 2 + 3])
     return target
-
-
-def run(arguments, folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = measure.main(arguments)
-    output = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
-    return status, {name: float(value) for name, value in figures.items()}
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +37,7 @@ def tones(tmp_path_factory):
     ("v(pad_b)", 0.25, -70.0, -62.0),
 ])
 def test_known_harmonics(tones, monkeypatch, capsys, signal, amplitude, hd2, hd3):
-    status, figures = run(["thd", "tone.raw", "--signal", signal], tones, monkeypatch, capsys)
+    status, figures, _ = run(["thd", "tone.raw", "--signal", signal], tones, monkeypatch, capsys)
     assert status == 0
     assert list(figures) == ["thd_dbc", "hd2_dbc", "hd3_dbc", "amplitude_v"]
     assert figures["hd2_dbc"] == pytest.approx(hd2, abs=0.02)
@@ -75,7 +57,7 @@ def test_pure_tone_is_clean(tones):
 def test_options_select_another_tone(tones, monkeypatch, capsys):
     arguments = ["thd", "tone.raw", "--signal", "v(double)", "--f0", "2e6", "--settle", "1e-6",
                  "--periods", "16", "--harmonics", "5"]
-    status, figures = run(arguments, tones, monkeypatch, capsys)
+    status, figures, _ = run(arguments, tones, monkeypatch, capsys)
     assert status == 0
     assert figures["amplitude_v"] == pytest.approx(0.5, rel=1e-6)
     assert figures["thd_dbc"] < -100
@@ -103,7 +85,7 @@ def test_missing_fundamental(tones, signal):
 
 
 def test_short_record(tones, monkeypatch, capsys):
-    status, figures = run(["thd", "short.raw", "--signal", "v(pad_a)"], tones, monkeypatch, capsys)
+    status, figures, _ = run(["thd", "short.raw", "--signal", "v(pad_a)"], tones, monkeypatch, capsys)
     assert status != 0 and not figures
     record = read(tones / "short.raw", ["v(pad_a)"], "Transient Analysis")
     with pytest.raises(MeasurementError, match="record covers"):
@@ -113,7 +95,7 @@ def test_short_record(tones, monkeypatch, capsys):
 def test_missing_signal(tones, monkeypatch, capsys):
     with pytest.raises(RawFileError, match="no vector v\\(pad\\)"):
         read(tones / "tone.raw", ["v(pad)"], "Transient Analysis")
-    status, figures = run(["thd", "tone.raw"], tones, monkeypatch, capsys)
+    status, figures, _ = run(["thd", "tone.raw"], tones, monkeypatch, capsys)
     assert status != 0 and not figures
 
 
@@ -121,7 +103,7 @@ def test_empty_raw_file(tmp_path, monkeypatch, capsys):
     (tmp_path / "empty.raw").write_bytes(b"")
     with pytest.raises(RawFileError, match="empty"):
         read(tmp_path / "empty.raw", ["v(pad_a)"], "Transient Analysis")
-    status, figures = run(["thd", "empty.raw"], tmp_path, monkeypatch, capsys)
+    status, figures, _ = run(["thd", "empty.raw"], tmp_path, monkeypatch, capsys)
     assert status != 0 and not figures
 
 
