@@ -45,7 +45,7 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp and runs every testbench on the whole port at the typical corner, ending with its results table. `make check` is the test command: it runs the measurement tests and `signoff run` on every configuration in `signoff/`.
+`make` builds the gm/ID tables, prints the sizing of the op amp and runs every testbench at the typical corner, ending with its results table. `make check` is the test command: it runs the measurement tests and `signoff run` on every configuration in `signoff/`.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Python 3 and `signoff`, the sign-off command of the design flow. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
 
