@@ -14,7 +14,7 @@ build: sizing
 
 tables: build/gmid/done
 
-build/gmid/done: scripts/gmid.py
+build/gmid/done: scripts/gmid.py runab/rawfile.py
 	$(PYTHON) scripts/gmid.py
 	touch $@
 

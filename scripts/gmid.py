@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import math
 import os
 import subprocess
 import sys
@@ -37,10 +38,11 @@ def deck(kind):
         "save " + " ".join(saves),
         f"dc Vg 0 {sign * 3.0} {sign * 0.01}",
     ]
-    lines += [f"let {name} = {save}" for name, save in zip(vector_names(kind), saves)]
-    lines.append("settype notype " + " ".join(vector_names(kind)))
+    names = vector_names(kind)
+    lines += [f"let {name} = {save}" for name, save in zip(names, saves)]
+    lines.append("settype notype " + " ".join(names))
     lines += [
-        f"write {kind}.raw " + " ".join(vector_names(kind)),
+        f"write {kind}.raw " + " ".join(names),
         ".endc",
         ".end",
     ]
@@ -77,7 +79,7 @@ def table(kind, data):
                 "cgs_w_ff_um": cgs / WIDTH * 1e15,
                 "cgd_w_ff_um": cgd / WIDTH * 1e15,
                 "cdd_w_ff_um": cdd / WIDTH * 1e15,
-                "ft_ghz": gm[point] / (2 * 3.141592653589793 * cgg) * 1e-9,
+                "ft_ghz": gm[point] / (2 * math.pi * cgg) * 1e-9,
             })
     return rows
 

@@ -180,20 +180,17 @@ def main():
     exact = exact_cc(gm1, gm5, c1, cl, PHASE_MARGIN)
     print()
     print(f"Cc for {PHASE_MARGIN:.0f} deg      Cc/pF   GBW/MHz  p2/MHz  PM/deg without Rz")
-    rows = [("hand CL'.Gm1/Gm2", hand), ("exact p2, C1 counted", exact)]
-    if CC_SPICE:
-        rows.append(("loop bench", CC_SPICE))
+    rows = [("hand CL'.Gm1/Gm2", hand), ("exact p2, C1 counted", exact), ("loop bench", CC_SPICE)]
     for label, cc in rows:
         gbw = gm1 / cc / (2 * math.pi)
         p2 = second_pole(gm5, cc, c1, cl) / (2 * math.pi)
         print(f"{label:22} {cc * 1e12:6.2f}   {gbw / 1e6:6.1f}   {p2 / 1e6:6.1f}   {90 - math.degrees(math.atan(gbw / p2)):5.1f}")
     print(f"p2 ceiling gm5/(C1 + CL') = {gm5 / (c1 + cl) / (2 * math.pi) / 1e6:.1f} MHz")
-    print(f"Rz: 1/gm5 = {1 / gm5:.0f} Ohm, zero on p2 at {(1 + (c1 + cl) / exact) / gm5:.0f} Ohm"
-          + (f", loop bench {RZ_SPICE:.0f} Ohm" if RZ_SPICE else ""))
-    if CC_SPICE and RZ_SPICE:
-        zero = 1 / (CC_SPICE * (RZ_SPICE - 1 / gm5)) / (2 * math.pi)
-        print(f"loop bench Rz puts a left-half-plane zero at {zero / 1e6:.0f} MHz, near p2, "
-              f"so its Cc sits below the exact value")
+    print(f"Rz: 1/gm5 = {1 / gm5:.0f} Ohm, zero on p2 at {(1 + (c1 + cl) / exact) / gm5:.0f} Ohm, "
+          f"loop bench {RZ_SPICE:.0f} Ohm")
+    zero = 1 / (CC_SPICE * (RZ_SPICE - 1 / gm5)) / (2 * math.pi)
+    print(f"loop bench Rz puts a left-half-plane zero at {zero / 1e6:.0f} MHz, near p2, "
+          f"so its Cc sits below the exact value")
 
     expected = {
         "XM1": (pair, 1), "XM2": (pair, 1), "XM3": (load_unit, 1), "XM4": (load_unit, 1),
