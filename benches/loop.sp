@@ -12,10 +12,11 @@ Vpdb pdb 0 {vdd}
 
 * op amp and bias
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xamp inp fb_in fb_drv pbias pd pdb vdd vss runab_opamp
+Xamp inp fb_in fb_drv pbias pd vdd vss runab_opamp
 
 * input from a 2 kOhm source
-Vin source 0 0.9
+.param level=0.9
+Vin source 0 {level}
 Rsource source inp 2k
 
 * pad stage and board load

@@ -9,8 +9,9 @@ Vss vss 0 0
 Xref iref vdd vdd_ref vss bench_iref
 
 * tone on in1, the other inputs parked at 0.9 V
+.param centre=0.9
 V0 src0 0 0.9
-V1 src1 0 sin(0.9 0.5 1meg)
+V1 src1 0 sin({centre} 0.5 1meg)
 V2 src2 0 0.9
 V3 src3 0 0.9
 R0 src0 in0 2k

@@ -1,32 +1,49 @@
-.subckt runab_opamp inp inn out pbias pd pdb vdd vss
+.subckt runab_opamp inp inn out pbias pd vdd vss
 
-* input pair, bulk on the tail
-* gm/id 14 at 40 uA, 150 um2 each for offset
-XM1 mirror inn tail tail sg13_hv_pmos w=187.15u l=0.8u ng=19
-XM2 first inp tail tail sg13_hv_pmos w=187.15u l=0.8u ng=19
+* input pair, bulk on vdd
+* gm/id 14 at 40 uA, 150 um2 a side for offset; four units a side for a common-centroid array
+* the body effect lifts vsg by about 0.4 V at the bottom of the input range, so m1 and m2 stay
+* saturated down to 0.2 V at 3.0 V, where the bulk on the tail left them in triode
+XM1_1 mirror inn tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
+XM1_2 mirror inn tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
+XM1_3 mirror inn tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
+XM1_4 mirror inn tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
+XM2_1 first inp tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
+XM2_2 first inp tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
+XM2_3 first inp tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
+XM2_4 first inp tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
 
 * mirror load
-* gm/id 8 at 40 uA, 1 um long to keep c1 small
-XM3 mirror mirror vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM4 first mirror vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+* gm/id 12 at 40 uA and 1 um: vgs 0.73 V, so m5 keeps its gain with the output at 0.3 V;
+* single fingers, interdigitated in the layout
+XM3_1 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM3_2 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM3_3 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM3_4 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM3_5 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM4_1 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM4_2 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM4_3 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM4_4 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
+XM4_5 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
 
 * second stage
 * 15 units of m4 for 600 uA at the density of m4
-XM5_1 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_2 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_3 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_4 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_5 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_6 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_7 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_8 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_9 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_10 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_11 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_12 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_13 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_14 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
-XM5_15 out first vss vss sg13_hv_nmos w=14.7u l=1u ng=2
+XM5_1 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_2 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_3 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_4 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_5 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_6 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_7 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_8 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_9 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_10 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_11 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_12 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_13 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_14 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
+XM5_15 out first vss vss sg13_hv_nmos w=43u l=1u ng=5
 
 * output source
 * 30 units of the pbias diode for 600 uA
