@@ -6,7 +6,7 @@ CORES ?= $(shell nproc)
 BENCHES = thd loop offset isolation supply disabled function select
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing typical check test signoff corners-once clean
+.PHONY: all build tables sizing typical layout check test signoff corners-once crossings clean
 
 all: build typical
 
@@ -26,7 +26,16 @@ typical:
 	signoff sim signoff/runab.toml $(BENCHES) --corner tt -j $(CORES) --out build/typical
 	cat build/typical/spec/table.md
 
-check: build test signoff
+# op amp core layout and its picture
+layout: build/gds/runab_opamp.gds doc/figures/runab_opamp_layout.png
+
+build/gds/runab_opamp.gds: layout/runab_opamp.py layout/pcell.py
+	$(PYTHON) layout/runab_opamp.py
+
+doc/figures/runab_opamp_layout.png: build/gds/runab_opamp.gds layout/plot.py
+	$(PYTHON) layout/plot.py
+
+check: build layout test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +47,15 @@ signoff:
 corners-once:
 	signoff sim signoff/runab.toml thd loop --corner ss_hot,ff_cold -j $(CORES) --out build/corners-once
 	cat build/corners-once/spec/table.md
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/design_notes.rst
+CROSSINGS = ss_hivdd_cold,ff_lovdd_hot,ff_lovdd_hot_wcs,ss_hivdd_cold_bcs
+
+crossings:
+	signoff sim crossings/runab_crossings.toml isolation supply disabled select function --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks
+	signoff sim crossings/runab_crossings.toml loop --corner $(CROSSINGS) --at level=0.3,0.9,1.5 -j $(CORES) --out build/crossings/loop
+	signoff sim crossings/runab_crossings.toml thd --corner $(CROSSINGS) --at centre=0.8,0.9,1.0 -j $(CORES) --out build/crossings/thd
+	cat build/crossings/blocks/spec/table.md build/crossings/loop/spec/table.md build/crossings/thd/spec/table.md
 
 clean:
 	rm -rf build

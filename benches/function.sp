@@ -61,6 +61,13 @@ echo "in1_error_mv = $&error1"
 echo "in2_error_mv = $&error2"
 echo "in3_error_mv = $&error3"
 echo "pad_disabled_v = $&pad_off"
+
+* enable from the disabled pad: peak and time to settle within 1 mV of in0
+meas tran enable_peak_v max v(pad) from=1u to=6u
+let settle_error = abs(v(pad) - pad0)
+meas tran settled_at when settle_error=1m cross=last from=1u to=6u
+let enable_ns = (settled_at - 1u) * 1e9
+echo "enable_ns = $&enable_ns"
 .endc
 
 .end

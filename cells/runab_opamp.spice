@@ -96,5 +96,8 @@ XRZ comp first vss rppd w=2u l=8u
 XMPD first pd vss vss sg13_hv_nmos w=1u l=0.45u
 * holds the input at vss: with every channel open, mux_out would float on leakage alone
 XMPDIN inp pd vss vss sg13_hv_nmos w=0.3u l=0.45u
+* holds the tail at vss: with m7 off and the pair's bulk on vdd it floats on leakage, and the
+* disabled operating point at ss, 3.0 V, -40 C did not converge
+XMPDTAIL tail pd vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 .ends runab_opamp

@@ -32,6 +32,110 @@ Bias currents about 5 % high
    The ratios that set the systematic offset are unaffected and the supply current stays
    at 0.75 mA, so it was accepted for the first cut.
 
+Input range lost at the bottom at 3.0 V
+   With the pair's bulk on its tail, VSG1 is only about 0.70 V at ss_hot (gm/ID 14), while
+   the first-stage output sits at VGS3, about 0.89 V. With the input at 0.3 V the pair's
+   sources sit near 1.0 V, so VSD1 is 0.13 V, M1 and M2 are in triode, and the open-loop DC
+   gain at 0.3 V falls to 38.9 dB at ss_hot (53.4 dB at tt). The first cut's THD of
+   -67.6 dBc at ss_hot, against -74.3 dBc at ff_cold, came from the same corner of the range.
+   Each attempt below was measured on the loop bench (``signoff sim signoff/runab.toml loop
+   --corner ss_hot --at level=...``), schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - DC gain at 0.3 V, ss_hot
+        - Notes
+      * - first cut: bulk on the tail, M3 and M4 at gm/ID 8 (14.7 um² each)
+        - 38.9 dB
+        - 53.4 dB at tt
+      * - 1: pair bulk on vdd
+        - 63.8 dB
+        - the body effect lifts VSG1 to 1.28 V and VSD1 to 0.69 V at 0.3 V, so the pair is
+          saturated. 52.3 dB at 0.2 V. The limit is now M5, whose VDS equals the output.
+      * - 2: and M3, M4, M5 twice as wide at L = 1 um
+        - 68.3 dB
+        - lower VGS and VDSsat of M5
+      * - 3: three times as wide (gm/ID 12)
+        - 70.0 dB
+        - chosen
+      * - 4: four times as wide
+        - 70.9 dB
+        - phase margin at ff_cold down to 61.4 deg for 0.9 dB more, not taken
+      * - 5: twice as wide at L = 0.8 um
+        - 66.3 dB
+        - less gain than attempt 2, not taken
+
+   The chosen design has the pair bulk on vdd, M3 and M4 as five single-finger units of
+   8.6/1 um each (gm/ID 12), and M5 as fifteen units of 43/1 um. The supply current stays at
+   0.75 mA at tt. DC gain against the input level (``signoff sim signoff/runab.toml loop
+   --corner tt,ss_cold,ss_hot,ff_cold --at level=0.2,0.3,0.9,1.5``), schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - 0.2 V
+        - 64.2 dB
+        - 66.7 dB
+        - 61.5 dB
+        - 66.4 dB
+      * - 0.3 V
+        - 71.2 dB
+        - 72.4 dB
+        - 70.0 dB
+        - 71.8 dB
+      * - 0.9 V
+        - 78.3 dB
+        - 78.8 dB
+        - 78.3 dB
+        - 78.1 dB
+      * - 1.5 V
+        - 79.9 dB
+        - 80.5 dB
+        - 79.8 dB
+        - 79.8 dB
+
+   At ss_hot the gain is 61.5 dB at 0.2 V, 53.7 dB at 0.15 V and 43.0 dB at 0.1 V
+   (``--at level=0.1,0.15,0.2``), so the follower's small-signal gain is 0.9992 at 0.2 V and
+   0.993 at 0.1 V, against 0.934 at 0.3 V in the first cut. By that measure the bottom of the
+   range moved from above 0.3 V to below 0.1 V. The project rows dc_gain_range (0.3 V and
+   1.5 V) and thd_range (tone centred at 0.8 V and 1.0 V) now hold it at every corner. The
+   phase margin on the loop bench is lowest at ff_cold, 62.8 deg, and the offset sigma fell
+   from 1.77 mV to 1.49 mV at tt, because the mirror is larger.
+
+Distortion stretch row
+   The stretch row thd_stretch asks for -70 dBc with the tone centred at 0.9 V. Its attempts,
+   on the thd bench at ss_hot (``signoff sim signoff/runab.toml thd --corner ss_hot --at
+   centre=0.8,0.9,1.0``), schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Centre 0.8 V
+        - Centre 0.9 V
+        - Centre 1.0 V
+      * - first cut (design review, R8)
+        - -55.2 dBc
+        - -67.6 dBc
+        - -70.2 dBc
+      * - 1: pair bulk on vdd
+        - -68.7 dBc
+        - -70.5 dBc
+        - -69.2 dBc
+      * - 2: and M3 to M5 at gm/ID 12 (chosen)
+        - -71.0 dBc
+        - -70.6 dBc
+        - -69.2 dBc
+
+   The row is met on the schematic at ss_hot by 0.6 dB.
+
 Decoder and mux
 ---------------
 
@@ -76,6 +180,13 @@ No operating point of the disabled port at ss_cold
    operating point. An NMOS now holds the op amp input at vss while pd is high, and a PMOS
    holds the released iref pin at vdd, where the bench reference leaves it anyway. The
    function bench then runs at every corner.
+
+No operating point at ss_cold after the pair's bulk moved to vdd
+   With the port disabled, M7 is off and the pair's sources see only reverse-biased junctions
+   to the well, so the tail floated on leakage. At ss, 3.0 V, -40 C every operating-point
+   method failed, on the schematic and on the extracted core, and the thd and isolation
+   benches gave no figure. A minimum NMOS driven by pd now holds the tail at vss, and both
+   benches run there again (-73.9 dBc and 99.4 dB on the schematic).
 
 Benches and measurement
 -----------------------
@@ -122,3 +233,211 @@ The thd and loop benches were run once at ss_hot and ff_cold on the schematic
 Both fixes hold. The THD at ss_hot is 2 dB better than its budget, with HD2 dominant as
 expected. Phase margin is lowest at ff_cold, as budgeted, and 9 deg above the 55 deg limit.
 The stretch row (-70 dBc) is missed at ss_hot by 2.4 dB.
+
+Layout of the op amp core
+-------------------------
+
+``layout/runab_opamp.py`` draws the core with gdstk from the kit's PCells, each generated alone
+in KLayout by ``layout/pcell.py``, and ``make layout`` writes ``build/gds/runab_opamp.gds`` and
+the picture ``doc/figures/runab_opamp_layout.png`` (``layout/plot.py``). The block is
+157.7 x 67.2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Arrangement
+   * - M1, M2
+     - two rows of six 5-finger units, D A B B A D over D B A A B D (A is M1, B is M2, D a dummy
+       with every terminal on vdd), with the inp and inn lines between the rows
+   * - M3, M4
+     - one row of single fingers, D A B A B A B A B A B D, dummies on vss
+   * - M5
+     - two rows of 38 and 37 fingers of 8.6/1 um around a shared gate bar
+   * - M6, M7
+     - three rows of 30 fingers and one row of 12 fingers, in the pair's well beside it
+   * - Cc, Rz
+     - the MIM at the right edge, Rz beside M5 in an opening of the thick-oxide marker
+   * - ties
+     - ptap1 rails above and below the NMOS rows, ntap1 rails across the well, joined at both
+       ends in Metal2
+
+The N+ areas lie between two ptap1 rails 22.4 um apart, so no point is more than 20 um from a
+substrate tie, and wide metal is drawn at the kit's wide-line spacing. No own script
+measures those two rules, because the sign-off DRC runs the kit's full deck, which holds both.
+
+``signoff run signoff/runab_opamp.toml`` gives SIGNOFF PASS: DRC clean, LVS matched (72 devices
+and 7 ports, the dummies dropped), 727 fF of extracted wiring capacitance. The phase margin of
+the core alone on its bench, extracted layout, is 69.2 deg at tt, 75.1 deg at ss_cold,
+73.7 deg at ss_hot and 63.3 deg at ff_cold.
+
+Mismatch
+--------
+
+The offset bench was run once with 30 fixed-seed samples at ss_hot and ff_cold as well as at
+tt (``signoff sim signoff/runab.toml offset --corner ss_hot,ff_cold``), schematic. The mean
+is the systematic part plus the sample mean of the draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma
+     - Mean
+     - Range
+   * - tt
+     - 1.49 mV
+     - 0.51 mV
+     - -2.04 to 3.89 mV
+   * - ss_hot
+     - 1.48 mV
+     - 0.51 mV
+     - -2.06 to 3.88 mV
+   * - ff_cold
+     - 1.47 mV
+     - 0.51 mV
+     - -1.99 to 3.82 mV
+
+The project row function_mismatch runs the whole port with the same 30 draws at tt. Its worst
+settled error is 4.02 mV (sample 19), against 1.32 mV without mismatch.
+
+Enable
+------
+
+On enable the pad rises from the 1.5 V that the board load holds to about 2.1 V before it
+settles to the selected input (design review, R9). M6 conducts from pbias before the first
+stage controls M5. The function bench prints the peak of the pad between the enable edge and
+the first channel change, and the time from the edge until the pad stays within 1 mV of in0
+(0.3 V). From ``signoff sim signoff/runab.toml function --corner tt,ss_hot,ff_cold --samples
+0``, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad peak
+     - Settled to 1 mV
+   * - tt
+     - 2.127 V
+     - 282 ns
+   * - ss_hot
+     - 2.115 V
+     - 299 ns
+   * - ff_cold
+     - 2.126 V
+     - 264 ns
+
+Nothing in the specification bounds either figure, so the datasheet gives both.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at four crossings of the ranges with ``make
+crossings``, which uses ``crossings/runab_crossings.toml`` (the sign-off configuration and four
+more corners), on the schematic. The disabled bench sets 85 C through its rows, so there only
+the process, supply and passives of the crossing apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 3.6 V, -40 C, wcs
+     - ff, 3.0 V, 85 C, bcs
+     - ff, 3.0 V, 85 C, wcs
+     - ss, 3.6 V, -40 C, bcs
+   * - Isolation at 10 MHz
+     - 100.1 dB
+     - 95.3 dB
+     - 95.5 dB
+     - 100.0 dB
+   * - Supply current, enabled
+     - 0.754 mA
+     - 0.744 mA
+     - 0.744 mA
+     - 0.754 mA
+   * - Supply current, disabled
+     - 0.003 uA
+     - 0.007 uA
+     - 0.007 uA
+     - 0.003 uA
+   * - Pad leakage, disabled
+     - 0.46 nA
+     - 4.58 nA
+     - 4.58 nA
+     - 0.46 nA
+   * - Settled pad error
+     - 1.43 mV
+     - 1.21 mV
+     - 1.42 mV
+     - 1.22 mV
+   * - Select change: peak source current
+     - 180.4 uA
+     - 121.5 uA
+     - 123.6 uA
+     - 178.5 uA
+   * - Select change: lowest mux_out
+     - 0.143 V
+     - 0.200 V
+     - 0.200 V
+     - 0.141 V
+   * - Select change: outgoing source current
+     - 60.0 uA
+     - 34.6 uA
+     - 34.5 uA
+     - 60.1 uA
+   * - Select change: uninvolved source current
+     - 2.26 uA
+     - 0.90 uA
+     - 0.90 uA
+     - 2.26 uA
+   * - DC gain, input at 0.3 / 0.9 / 1.5 V
+     - 71.9 / 78.4 / 80.2 dB
+     - 70.0 / 77.9 / 79.4 dB
+     - 70.0 / 77.9 / 79.4 dB
+     - 71.9 / 78.4 / 80.2 dB
+   * - Phase margin, input at 0.9 V
+     - 74.8 deg
+     - 62.2 deg
+     - 72.9 deg
+     - 63.5 deg
+   * - Unity-gain frequency, input at 0.9 V
+     - 44.8 MHz
+     - 37.1 MHz
+     - 34.2 MHz
+     - 47.3 MHz
+   * - THD, centre at 0.8 / 0.9 / 1.0 V
+     - -72.4 / -73.4 / -74.1 dBc
+     - -72.1 / -72.2 / -71.3 dBc
+     - -70.9 / -70.8 / -70.0 dBc
+     - -73.4 / -74.7 / -75.5 dBc
+
+Every block works at the crossings and every row is met there, so no project row was added for
+them. The lowest phase margin comes with bcs passives, and the highest THD with fast MOS at
+85 C and wcs passives, with the tone centred at 1.0 V.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of
+the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Result
+   * - ``bias_diode_finger_width.patch``
+     - the pbias diode given the width of one finger where the kit's device takes all three
+     - caught by the row supply_current (2.13 mA at tt, ``signoff run signoff/runab.toml
+       --only faults``)
+   * - ``layout_pair_cross.patch``
+     - in the lower row of the input pair the gate lines are swapped, so two units of M1 and
+       two of M2 trade gates
+     - caught by LVS (``signoff run signoff/runab_opamp.toml``)
+   * - ``busy_input_repeated.patch``
+     - the busy gate of channel 0 takes gp2 twice and drops gp3
+     - missed. The select bench stays within every bound at tt, ss_cold, ss_hot and ff_cold
+       (peak source current 148, 170, 122 and 180 uA, 149 uA at tt without the patch),
+       because the delay cells alone keep break-before-make on every change it makes. The
+       patch is kept as a listed miss and has no fault entry.

@@ -7,6 +7,9 @@ taken into the design and the bench or test that now covers it. A second reading
 followed. Its cases were checked by the shortest simulation that could show them, and the one
 that held for the plan is entered as S1.
 
+R8 and R9 come from a reading of the first cut, with its own benches rerun at tt, ss_hot and
+ff_cold on the schematic.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 10 30 20
@@ -77,3 +80,23 @@ that held for the plan is entered as S1.
      - M3 and M4 at 14.7 um² (gm/ID 8 at L = 1 um), which gives C1 of 0.66 pF. The offset
        sigma over 30 samples is 1.77 mV at tt (signoff run), within the 3 mV limit.
      - loop bench at every corner, offset bench with 30 samples at tt
+   * - R8
+     - The follower left its input range at the bottom at 3.0 V. At ss_hot with the input at
+       0.3 V, M1 and M2 sat in triode (VSD of 0.13 V), the follower's small-signal gain fell to
+       0.934 and a 1 Vpp tone centred at 0.8 V gave -55.2 dBc. The budget took the bottom of
+       the range as VGS3 - VTP and left out VSD,sat1.
+     - serious
+     - The pair's bulk on vdd, which lifts VSG1 to about 1.28 V at 0.3 V, and M3 to M5 at
+       gm/ID 12, which lowers VGS3 and the saturation voltage of M5. The DC gain at 0.3 V and
+       ss_hot rose from 38.9 dB to 70.0 dB, and the follower's gain at 0.1 V is 0.993.
+     - project rows dc_gain_range (loop bench, input at 0.3 V and 1.5 V) and thd_range (thd
+       bench, tone centred at 0.8 V and 1.0 V) at every corner; loop and thd benches at the
+       four crossings (design notes, Crossings)
+   * - R9
+     - On enable the pad rises from 1.5 V to about 2.1 V for about 100 ns before it settles to
+       the selected input, because M6 conducts from pbias before the first stage controls M5.
+     - minor
+     - None in the circuit, since nothing in the specification bounds it. The function bench
+       prints the pad peak and the settling time after enable.
+     - function bench (figures enable_peak_v and enable_ns), recorded at tt, ss_hot and
+       ff_cold in the design notes for the datasheet
