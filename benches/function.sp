@@ -33,7 +33,7 @@ Vmid mid 0 1.5
 .control
 set num_threads=1
 save v(pad)
-tran 2n 25u
+tran 2n 25u 0 5n
 
 * settled error over the last microsecond of each window
 meas tran pad0 avg v(pad) from=5u to=6u

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each failure met while designing RUNAB is kept here with its cause and the fix taken. Every
-figure comes from the schematic (kit models, estimated wire loads). The figures of the failure
-notes were taken from scratch ngspice decks and single-bench runs (``signoff sim``) at the
-corner named, while the block was designed. The last section names its run.
+Each failure met while designing RUNAB is kept here with its cause and the fix taken. The
+figures of the failure notes were taken from scratch ngspice decks and single-bench runs
+(``signoff sim``) at the corner named, while the block was designed. Each figure says whether
+it comes from the schematic (kit models, estimated wire loads) or from the op amp core
+extracted from its layout, with the other blocks still on their schematics.
 
 Op amp and bias
 ---------------
@@ -134,7 +135,8 @@ Distortion stretch row
         - -70.6 dBc
         - -69.2 dBc
 
-   The row is met on the schematic at ss_hot by 0.6 dB.
+   The row is met on the schematic at ss_hot by 0.6 dB. With the extracted core it is met at
+   every corner, worst -72.3 dBc at ss_hot (``signoff run signoff/runab.toml``).
 
 Decoder and mux
 ---------------
@@ -188,8 +190,23 @@ No operating point at ss_cold after the pair's bulk moved to vdd
    benches gave no figure. A minimum NMOS driven by pd now holds the tail at vss, and both
    benches run there again (-73.9 dBc and 99.4 dB on the schematic).
 
+No operating point at ss_cold with the extracted core
+   Magic extracts the body of the rppd Rz as a net of its own, which carries only coupling
+   capacitance, and the sign-off netlist ties it to ground through 1e15 Ohm. At ss, 3.0 V,
+   -40 C the thd, isolation, function and select benches then found no operating point. With
+   the same net tied through 1e12 Ohm, or with 1e12 Ohm from every node to ground
+   (``rshunt``), the operating point converges. The sign-off configuration now sets
+   ``rshunt=1e12`` for every bench of the port. It draws at most 3.6 pA a node, far below the
+   limits of the disabled rows (1 uA and 100 nA).
+
 Benches and measurement
 -----------------------
+
+A timestep collapse in two mismatch samples of the function bench
+   With the extracted core and ``rshunt``, samples 25 and 28 of the 30 at tt stopped at 11.0 us,
+   at the change from in1 to in2, with the timestep too small at the gate of the bench
+   reference. The thd and select benches set a largest step of 1 ns, and the function bench
+   set none. With a largest step of 5 ns all 30 samples run.
 
 Parameters are not substituted inside the control block
    The offset bench used {vdd} inside ``.control``, and all 30 mismatch runs failed. Control
@@ -275,67 +292,81 @@ Mismatch
 --------
 
 The offset bench was run once with 30 fixed-seed samples at ss_hot and ff_cold as well as at
-tt (``signoff sim signoff/runab.toml offset --corner ss_hot,ff_cold``), schematic. The mean
-is the systematic part plus the sample mean of the draws.
+tt (``signoff sim signoff/runab.toml offset --corner ss_hot,ff_cold``, and the offset row of
+``signoff run signoff/runab.toml`` at tt). The mean is the systematic part plus the sample mean
+of the draws. The schematic figures were taken before the layout existed.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Sigma
-     - Mean
-     - Range
+     - Extracted core: sigma, mean
+     - Extracted core: range
+     - Schematic: sigma, mean
    * - tt
-     - 1.49 mV
-     - 0.51 mV
-     - -2.04 to 3.89 mV
+     - 1.05 mV, -0.27 mV
+     - -2.48 to 1.83 mV
+     - 1.49 mV, 0.51 mV
    * - ss_hot
-     - 1.48 mV
-     - 0.51 mV
-     - -2.06 to 3.88 mV
+     - 1.05 mV, -0.26 mV
+     - -2.48 to 1.85 mV
+     - 1.48 mV, 0.51 mV
    * - ff_cold
-     - 1.47 mV
-     - 0.51 mV
-     - -1.99 to 3.82 mV
+     - 1.05 mV, -0.27 mV
+     - -2.46 to 1.78 mV
+     - 1.47 mV, 0.51 mV
 
-The project row function_mismatch runs the whole port with the same 30 draws at tt. Its worst
-settled error is 4.02 mV (sample 19), against 1.32 mV without mismatch.
+The extracted netlist holds one device a finger, each with its own mismatch draw, where the
+schematic holds one device a unit, so the same seed gives other draws on the two netlists.
+
+The project row function_mismatch runs the whole port with 30 draws at tt. With the extracted
+core its worst settled error is 4.25 mV (sample 18, ``signoff sim signoff/runab.toml function
+--corner tt``), against 1.32 mV without mismatch.
 
 Enable
 ------
 
-On enable the pad rises from the 1.5 V that the board load holds to about 2.1 V before it
+On enable the pad rises from the 1.5 V that the board load holds to about 2.2 V before it
 settles to the selected input (design review, R9). M6 conducts from pbias before the first
 stage controls M5. The function bench prints the peak of the pad between the enable edge and
 the first channel change, and the time from the edge until the pad stays within 1 mV of in0
 (0.3 V). From ``signoff sim signoff/runab.toml function --corner tt,ss_hot,ff_cold --samples
-0``, schematic:
+0``:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Pad peak
-     - Settled to 1 mV
+     - Pad peak, extracted core
+     - Settled to 1 mV, extracted core
+     - Pad peak, schematic
+     - Settled to 1 mV, schematic
    * - tt
+     - 2.182 V
+     - 285 ns
      - 2.127 V
      - 282 ns
    * - ss_hot
+     - 2.169 V
+     - 306 ns
      - 2.115 V
      - 299 ns
    * - ff_cold
+     - 2.189 V
+     - 265 ns
      - 2.126 V
      - 264 ns
 
-Nothing in the specification bounds either figure, so the datasheet gives both.
+The schematic figures were taken before the tail switch of the op amp was added. Nothing in
+the specification bounds either figure, so the datasheet gives both.
 
 Crossings
 ---------
 
 Each block's shortest bench was run once at four crossings of the ranges with ``make
 crossings``, which uses ``crossings/runab_crossings.toml`` (the sign-off configuration and four
-more corners), on the schematic. The disabled bench sets 85 C through its rows, so there only
-the process, supply and passives of the crossing apply.
+more corners), with the op amp core extracted from its layout. The disabled bench sets 85 C
+through its rows, so there only the process, supply and passives of the crossing apply.
 
 .. list-table::
    :header-rows: 1
@@ -356,64 +387,71 @@ the process, supply and passives of the crossing apply.
      - 0.744 mA
      - 0.754 mA
    * - Supply current, disabled
-     - 0.003 uA
-     - 0.007 uA
-     - 0.007 uA
-     - 0.003 uA
+     - 0.010 uA
+     - 0.009 uA
+     - 0.009 uA
+     - 0.010 uA
    * - Pad leakage, disabled
-     - 0.46 nA
-     - 4.58 nA
-     - 4.58 nA
-     - 0.46 nA
+     - 0.42 nA
+     - 2.19 nA
+     - 2.19 nA
+     - 0.42 nA
    * - Settled pad error
      - 1.43 mV
      - 1.21 mV
      - 1.42 mV
      - 1.22 mV
+   * - Pad peak on enable, settled to 1 mV
+     - 2.279 V, 291 ns
+     - 2.076 V, 273 ns
+     - 2.067 V, 290 ns
+     - 2.289 V, 287 ns
    * - Select change: peak source current
-     - 180.4 uA
-     - 121.5 uA
-     - 123.6 uA
-     - 178.5 uA
+     - 176.8 uA
+     - 117.9 uA
+     - 119.6 uA
+     - 174.9 uA
    * - Select change: lowest mux_out
      - 0.143 V
-     - 0.200 V
-     - 0.200 V
-     - 0.141 V
+     - 0.198 V
+     - 0.199 V
+     - 0.142 V
    * - Select change: outgoing source current
-     - 60.0 uA
+     - 60.2 uA
      - 34.6 uA
-     - 34.5 uA
-     - 60.1 uA
+     - 34.6 uA
+     - 60.3 uA
    * - Select change: uninvolved source current
-     - 2.26 uA
+     - 2.24 uA
      - 0.90 uA
      - 0.90 uA
-     - 2.26 uA
+     - 2.23 uA
    * - DC gain, input at 0.3 / 0.9 / 1.5 V
      - 71.9 / 78.4 / 80.2 dB
      - 70.0 / 77.9 / 79.4 dB
      - 70.0 / 77.9 / 79.4 dB
      - 71.9 / 78.4 / 80.2 dB
    * - Phase margin, input at 0.9 V
-     - 74.8 deg
-     - 62.2 deg
-     - 72.9 deg
-     - 63.5 deg
+     - 75.3 deg
+     - 62.6 deg
+     - 73.5 deg
+     - 64.1 deg
    * - Unity-gain frequency, input at 0.9 V
-     - 44.8 MHz
-     - 37.1 MHz
-     - 34.2 MHz
-     - 47.3 MHz
+     - 45.4 MHz
+     - 37.5 MHz
+     - 34.6 MHz
+     - 47.7 MHz
    * - THD, centre at 0.8 / 0.9 / 1.0 V
-     - -72.4 / -73.4 / -74.1 dBc
-     - -72.1 / -72.2 / -71.3 dBc
-     - -70.9 / -70.8 / -70.0 dBc
-     - -73.4 / -74.7 / -75.5 dBc
+     - -73.0 / -74.4 / -75.5 dBc
+     - -73.6 / -74.2 / -73.2 dBc
+     - -72.6 / -73.0 / -72.0 dBc
+     - -74.0 / -75.6 / -76.7 dBc
 
 Every block works at the crossings and every row is met there, so no project row was added for
 them. The lowest phase margin comes with bcs passives, and the highest THD with fast MOS at
-85 C and wcs passives, with the tone centred at 1.0 V.
+85 C and wcs passives, with the tone centred at 1.0 V. An earlier run of the same command on
+the schematic, before the tail switch of the op amp was added, gave THD within 2.1 dB and
+phase margin within 1 deg of these.
 
 Planted faults
 --------------
