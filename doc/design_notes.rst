@@ -283,10 +283,10 @@ The N+ areas lie between two ptap1 rails 22.4 um apart, so no point is more than
 substrate tie, and wide metal is drawn at the kit's wide-line spacing. No own script
 measures those two rules, because the sign-off DRC runs the kit's full deck, which holds both.
 
-``signoff run signoff/runab_opamp.toml`` gives SIGNOFF PASS: DRC clean, LVS matched (72 devices
-and 7 ports, the dummies dropped), 727 fF of extracted wiring capacitance. The phase margin of
-the core alone on its bench, extracted layout, is 69.2 deg at tt, 75.1 deg at ss_cold,
-73.7 deg at ss_hot and 63.3 deg at ff_cold.
+``signoff run signoff/runab_opamp.toml``, as ``make check`` runs it, gives SIGNOFF PASS: DRC
+clean, LVS matched (72 devices and 7 ports, the dummies dropped), 730 fF of extracted wiring
+capacitance. The phase margin of the core alone on its bench, extracted layout, is 69.2 deg
+at tt, 75.1 deg at ss_cold, 73.7 deg at ss_hot and 63.3 deg at ff_cold.
 
 Mismatch
 --------

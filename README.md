@@ -1,6 +1,6 @@
 # RUNAB
 
-RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It routes one of four baseband nodes (I, Q, detector and bias monitor) through a 4:1 T-switch mux to a two-stage Miller op amp wired as a unity-gain follower, which drives an analog pad and its 7.5 pF || 100 kOhm off-chip load through an rppd series resistor with gate-off clamps. A mirror fed from a 10 uA bench reference biases the op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make switch drives and the buffer's power-down. Every device is sg13_hv MOS, Cc is a cap_cmim and the resistors are rppd.
+RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It routes one of four baseband nodes (I, Q, detector and bias monitor) through a 4:1 T-switch mux to a two-stage Miller op amp wired as a unity-gain follower, which drives an analog pad and its 7.5 pF || 100 kOhm off-chip load through an rppd series resistor with gate-off clamps. A mirror fed from a 10 uA bench reference biases the op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make switch drives and the buffer's power-down. Every device is sg13_hv MOS, Cc is a cap_cmim and the resistors are rppd. The op amp core is drawn and extracted; the mux, decoder, bias and pad stage are simulated from their schematics.
 
 ```
  in0..in3 (2 kOhm sources)
@@ -16,27 +16,35 @@ RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It 
 
 ## Results
 
-Worst figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), each on the schematic (kit models with estimated wire loads, no layout yet). Every figure comes from one run of `signoff run signoff/runab.toml` as `make check` calls it. The disabled rows run every corner at 85 C.
+Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), from one run of `make check` in `.ci/run` on a fresh clone. The port rows come from `signoff run signoff/runab.toml`, which simulates the op amp core extracted from its layout and the other blocks from their schematics with estimated wire loads between the blocks (source: extracted core). The op amp row comes from `signoff run signoff/runab_opamp.toml`, which simulates the extracted core alone (source: extracted). The disabled rows run every corner at 85 C.
 
-| row | limit | figure | corner | source |
-|---|---|---|---|---|
-| THD, 1 Vpp at 1 MHz through mux and buffer | at most -60 dBc | -67.6 dBc | ss_hot | schematic |
-| open-loop DC gain | at least 66 dB | 78.8 dB | ss_hot | schematic |
-| follower phase margin on the pad load | at least 55 deg | 64.2 deg | ff_cold | schematic |
-| input offset sigma, 30 samples | at most 3 mV | 1.77 mV | tt | schematic |
-| off-channel isolation at 10 MHz | at least 60 dB | 94.8 dB | ss_hot | schematic |
-| supply current, enabled, reference included | at most 1.2 mA | 0.749 mA | tt | schematic |
-| supply current, disabled | at most 1 uA | 0.015 uA | ff, 3.6 V, 85 C | schematic |
-| pad leakage, disabled | at most 100 nA | 10.3 nA | ff, 3.6 V, 85 C | schematic |
-| function, settled pad error, typical corner | at most 10 mV | 1.72 mV | tt | schematic |
-| function, settled pad error, every corner | at most 10 mV | 3.53 mV | ss_hot | schematic |
-| THD, stretch | at most -70 dBc | -67.6 dBc (missed) | ss_hot | schematic |
-| select change, peak source current (project goal) | at most 300 uA | 161 uA | ff_cold | schematic |
-| select change, lowest mux_out (project goal) | at least 0.08 V | 0.128 V | ff_cold | schematic |
-| select change, outgoing source current (project goal) | at most 150 uA | 79.9 uA | ff_cold | schematic |
-| select change, uninvolved source current (project goal) | at most 10 uA | 2.24 uA | ff_cold | schematic |
+| row | limit | figure | corner | run | source |
+|---|---|---|---|---|---|
+| THD, 1 Vpp at 1 MHz centred at 0.9 V, through mux and buffer | at most -60 dBc | -72.3 dBc | ss_hot | signoff/runab.toml | extracted core |
+| THD, tone centred at 0.8 V and at 1.0 V (project row) | at most -60 dBc | -70.7 dBc | ss_hot, 1.0 V | signoff/runab.toml | extracted core |
+| open-loop DC gain, input at 0.9 V | at least 66 dB | 78.1 dB | ff_cold | signoff/runab.toml | extracted core |
+| open-loop DC gain, input at 0.3 V and at 1.5 V (project row) | at least 66 dB | 70.0 dB | ss_hot, 0.3 V | signoff/runab.toml | extracted core |
+| follower phase margin on the pad load | at least 55 deg | 63.5 deg | ff_cold | signoff/runab.toml | extracted core |
+| op amp alone, follower phase margin | at least 55 deg | 63.3 deg | ff_cold | signoff/runab_opamp.toml | extracted |
+| input offset sigma, 30 samples | at most 3 mV | 1.05 mV | tt | signoff/runab.toml | extracted core |
+| off-channel isolation at 10 MHz | at least 60 dB | 94.8 dB | ss_hot | signoff/runab.toml | extracted core |
+| supply current, enabled, reference included | at most 1.2 mA | 0.748 mA | tt | signoff/runab.toml | extracted core |
+| supply current, disabled | at most 1 uA | 0.012 uA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted core |
+| pad leakage, disabled | at most 100 nA | 4.08 nA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted core |
+| function, settled pad error, typical corner | at most 10 mV | 1.32 mV | tt | signoff/runab.toml | extracted core |
+| function, settled pad error, every corner | at most 10 mV | 1.43 mV | ss_hot | signoff/runab.toml | extracted core |
+| function, every one of 30 mismatch samples (project row) | at most 10 mV | 4.25 mV | tt, sample 18 | signoff/runab.toml | extracted core |
+| THD, stretch | at most -70 dBc | -72.3 dBc | ss_hot | signoff/runab.toml | extracted core |
+| select change, peak source current (project goal) | at most 300 uA | 175 uA | ff_cold | signoff/runab.toml | extracted core |
+| select change, lowest mux_out (project goal) | at least 0.08 V | 0.120 V | ff_cold | signoff/runab.toml | extracted core |
+| select change, outgoing source current (project goal) | at most 150 uA | 75.9 uA | ff_cold | signoff/runab.toml | extracted core |
+| select change, uninvolved source current (project goal) | at most 10 uA | 2.22 uA | ff_cold | signoff/runab.toml | extracted core |
 
-The rows of the model (unity-gain frequency agreement, 5 MHz SFDR), the decoder RTL (bench and reset test) and its OpenROAD flow (slack and violations) have no bench yet. They stand in `signoff/pending` with the other parts not built yet (op amp layout, datasheet, planted faults), so the verdict is SIGNOFF OPEN.
+`signoff run signoff/runab_opamp.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the extracted core 157.7 x 67.2 um with 730 fF of wiring capacitance. `signoff run signoff/runab.toml` ends in SIGNOFF OPEN. The rows of the model (unity-gain frequency agreement, 5 MHz SFDR), the decoder RTL (bench and reset test) and its OpenROAD flow (slack and violations) have no bench yet. They stand in `signoff/pending` with the other parts not built yet (model, logic, flow, datasheet and two planted faults).
+
+The design notes (`doc/design_notes.rst`) hold the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the enable time and pad excursion.
+
+![op amp core layout](doc/figures/runab_opamp_layout.png)
 
 ## Set-up
 
@@ -45,9 +53,9 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp and runs every testbench at the typical corner, ending with its results table. `make check` is the test command: it runs the measurement tests and `signoff run` on every configuration in `signoff/`.
+`make` builds the gm/ID tables, prints the sizing of the op amp and runs every testbench at the typical corner, ending with its results table. `make layout` draws the op amp core into `build/gds/runab_opamp.gds` and redraws its picture. `make check` is the test command: it builds the tables and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/`. `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI.
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, Python 3 and `signoff`, the sign-off command of the design flow. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout (for the kit's PCells), Python 3 and `signoff`, the sign-off command of the design flow, which runs Magic, Netgen and KLayout for DRC, LVS and extraction. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
 
 ## Layout of the repository
 
@@ -57,6 +65,8 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngs
 | `benches/` | ngspice testbenches, named as the figures of the specification |
 | `runab/` | measurement code: THD from a transient record, loop gain and margins from two AC runs |
 | `scripts/` | gm/ID tables from kit sweeps, and the op amp sizing |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `layout/` | gdstk script that draws the op amp core from the kit's PCells, and its picture |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration with the four crossing corners, run once outside CI |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes and the layout picture |
