@@ -6,7 +6,7 @@ CORES ?= $(shell nproc)
 BENCHES = thd loop offset isolation supply disabled function select
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing typical layout check test signoff corners-once crossings clean
+.PHONY: all build tables sizing typical layout logic check test signoff corners-once crossings clean
 
 all: build typical
 
@@ -34,6 +34,14 @@ build/gds/runab_opamp.gds: layout/runab_opamp.py layout/pcell.py
 
 doc/figures/runab_opamp_layout.png: build/gds/runab_opamp.gds layout/plot.py
 	$(PYTHON) layout/plot.py
+
+# decoder rtl against its truth table, with the reset test
+LOGIC_DIR ?= build/logic
+
+logic:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/runab_ctrl_tb.vvp rtl/runab_ctrl.sv benches/logic/runab_ctrl_tb.sv
+	vvp -n $(LOGIC_DIR)/runab_ctrl_tb.vvp +truth=tests/cases/runab_ctrl_truth.mem
 
 check: build layout test signoff
 

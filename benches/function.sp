@@ -68,6 +68,22 @@ let settle_error = abs(v(pad) - pad0)
 meas tran settled_at when settle_error=1m cross=last from=1u to=6u
 let enable_ns = (settled_at - 1u) * 1e9
 echo "enable_ns = $&enable_ns"
+
+* select changes: time to settle within 1 mV of the new channel
+let settle1 = abs(v(pad) - pad1)
+let settle2 = abs(v(pad) - pad2)
+let settle3 = abs(v(pad) - pad3)
+meas tran settled1_at when settle1=1m cross=last from=6u to=11u
+meas tran settled2_at when settle2=1m cross=last from=11u to=16u
+meas tran settled3_at when settle3=1m cross=last from=16u to=21u
+let select_ns = (settled1_at - 6u) * 1e9
+if (settled2_at - 11u) * 1e9 > select_ns
+  let select_ns = (settled2_at - 11u) * 1e9
+end
+if (settled3_at - 16u) * 1e9 > select_ns
+  let select_ns = (settled3_at - 16u) * 1e9
+end
+echo "select_settle_ns = $&select_ns"
 .endc
 
 .end
