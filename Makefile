@@ -6,7 +6,7 @@ CORES ?= $(shell nproc)
 BENCHES = thd loop offset isolation supply disabled function select
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing typical layout logic check test signoff corners-once crossings clean
+.PHONY: all build tables sizing typical layout logic flow check test signoff corners-once crossings clean
 
 all: build typical
 
@@ -42,6 +42,10 @@ logic:
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -o $(LOGIC_DIR)/runab_ctrl_tb.vvp rtl/runab_ctrl.sv benches/logic/runab_ctrl_tb.sv
 	vvp -n $(LOGIC_DIR)/runab_ctrl_tb.vvp +truth=tests/cases/runab_ctrl_truth.mem
+
+# stock OpenROAD flow on the decoder rtl, slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 check: build layout test signoff
 
