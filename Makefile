@@ -3,14 +3,14 @@ export PDK_ROOT
 
 PYTHON ?= python3
 CORES ?= $(shell nproc)
-BENCHES = thd loop offset isolation supply disabled function select
+BENCHES = thd loop offset isolation supply disabled function select logic model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing typical layout logic flow check test signoff corners-once crossings clean
+.PHONY: all build tables sizing model typical layout logic flow datasheet check test signoff corners-once crossings clean
 
 all: build typical
 
-build: sizing
+build: sizing model
 
 tables: build/gmid/done
 
@@ -20,6 +20,13 @@ build/gmid/done: scripts/gmid.py runab/rawfile.py
 
 sizing: tables
 	$(PYTHON) scripts/sizing.py
+
+# follower model for the model bench
+model: build/model/runab_follower.osdi
+
+build/model/runab_follower.osdi: model/runab_follower.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # whole port at the typical corner, with the results table
 typical:
@@ -54,6 +61,18 @@ test:
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# datasheet runs and plots, recorded in doc/datasheet.rst
+DATASHEET = build/datasheet
+ALL_CORNERS = tt,ss_cold,ss_hot,ff_cold
+
+datasheet: build layout
+	signoff sim signoff/runab.toml thd loop function --corner $(ALL_CORNERS) --samples 0 -j $(CORES) --out $(DATASHEET)/corners
+	signoff sim datasheet/runab_datasheet.toml noise --corner $(ALL_CORNERS) -j $(CORES) --out $(DATASHEET)/noise
+	signoff sim datasheet/runab_datasheet.toml thd_mux thd_buffer --corner ss_hot -j $(CORES) --out $(DATASHEET)/split
+	signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg --corner tt,ss_hot --at frequency=5meg -j $(CORES) --out $(DATASHEET)/buffer-5meg
+	signoff sim signoff/runab.toml model --corner ss_hot -j $(CORES) --out $(DATASHEET)/model
+	PYTHONPATH=. $(PYTHON) datasheet/plots.py --corners $(DATASHEET)/corners/spec --model $(DATASHEET)/model/spec/model/ss_hot
 
 # budget check at the extremes, recorded in doc/design_notes.rst
 corners-once:

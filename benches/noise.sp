@@ -49,7 +49,8 @@ let at_1meg = frequency[80]
 let input_nv = inoise_spectrum[80] * 1e9
 let pad_nv = onoise_spectrum[80] * 1e9
 let pad_nv_1k = onoise_spectrum[20] * 1e9
-echo "density_frequencies_hz = $&at_1k $&at_1meg"
+echo "point_1k_hz = $&at_1k"
+echo "point_1meg_hz = $&at_1meg"
 echo "input_density_nv = $&input_nv"
 echo "pad_density_nv = $&pad_nv"
 echo "pad_density_1k_nv = $&pad_nv_1k"

@@ -17,8 +17,8 @@ XCinp inp vss cparasitic c=40f
 XCout out vss cparasitic c=60f
 XCbias pbias vss cparasitic c=20f
 
-.param centre=0.9
-V1 src1 0 dc {centre} ac 1 sin({centre} 0.5 1meg)
+.param centre=0.9 frequency=1meg
+V1 src1 0 dc {centre} ac 1 sin({centre} 0.5 {frequency})
 R1 src1 inp 2k
 
 Cload pad 0 7.5p
@@ -37,7 +37,7 @@ let input_admittance = input_current / v(inp)
 let input_cap_ff = imag(input_admittance) / (2 * pi * 1meg) * 1e15
 echo "input_cap_ff = $&input_cap_ff"
 
-* 3 us to settle, then eight whole periods
+* 3 us to settle, then eight whole periods of 1 MHz (forty of 5 MHz)
 tran 1n 11u 0 1n
 write thd_buffer.raw v(pad)
 .endc

@@ -65,18 +65,21 @@ def harmonic_amplitudes(record, periods, harmonics):
     return 2.0 * np.abs(spectrum[bins]) / record.size
 
 
-def thd(time, signal, f0=1e6, settle=3e-6, periods=8, harmonics=9):
-    """THD, HD2, HD3 (dBc) and the fundamental's peak amplitude (V) of a transient record."""
-    record = coherent_record(time, signal, f0, settle, periods, harmonics)
-    amplitudes = harmonic_amplitudes(record, periods, harmonics)
-    fundamental = amplitudes[0]
-
-    # the fundamental must carry most of the power, otherwise f0 or the signal is wrong
+def check_fundamental(record, fundamental, f0):
+    """The fundamental must carry most of the power, otherwise f0 or the signal is wrong."""
     power = np.mean((record - np.mean(record)) ** 2)
     if fundamental < 1e-9 or fundamental ** 2 / 2 < 0.5 * power:
         share = 0.0 if power == 0 else fundamental ** 2 / 2 / power
         raise MeasurementError(
             f"no fundamental at {f0:.6g} Hz: it carries {100 * share:.3g} % of the signal power")
+
+
+def thd(time, signal, f0=1e6, settle=3e-6, periods=8, harmonics=9):
+    """THD, HD2, HD3 (dBc) and the fundamental's peak amplitude (V) of a transient record."""
+    record = coherent_record(time, signal, f0, settle, periods, harmonics)
+    amplitudes = harmonic_amplitudes(record, periods, harmonics)
+    fundamental = amplitudes[0]
+    check_fundamental(record, fundamental, f0)
 
     # harmonics are floored at -300 dBc so that an ideal record still prints a number
     ratios = np.maximum(amplitudes[1:] / fundamental, 1e-15)
@@ -84,5 +87,31 @@ def thd(time, signal, f0=1e6, settle=3e-6, periods=8, harmonics=9):
         "thd_dbc": 20 * np.log10(np.sqrt(np.sum(ratios ** 2))),
         "hd2_dbc": 20 * np.log10(ratios[0]),
         "hd3_dbc": 20 * np.log10(ratios[1]),
+        "amplitude_v": fundamental,
+    }
+
+
+def sfdr(time, signal, f0=5e6, settle=2e-6, periods=64, harmonics=9):
+    """SFDR (dB) of a transient record, with the frequency (Hz) and level (dBc) of its largest spur.
+
+    Each bin above DC up to harmonic `harmonics` of f0 counts as a spur, harmonic or not,
+    except the fundamental's bin.
+    """
+    record = coherent_record(time, signal, f0, settle, periods, harmonics)
+    record = record - np.mean(record)
+    amplitudes = 2.0 * np.abs(np.fft.rfft(record))[:int(periods) * harmonics + 1] / record.size
+    fundamental = amplitudes[int(periods)]
+    check_fundamental(record, fundamental, f0)
+
+    spurs = amplitudes.copy()
+    spurs[[0, int(periods)]] = 0.0
+    largest = int(np.argmax(spurs))
+
+    # floored at -300 dBc as in thd, so that an ideal record still prints a number
+    ratio = max(spurs[largest] / fundamental, 1e-15)
+    return {
+        "sfdr_db": -20 * np.log10(ratio),
+        "spur_hz": largest * f0 / int(periods),
+        "spur_dbc": 20 * np.log10(ratio),
         "amplitude_v": fundamental,
     }

@@ -1,0 +1,145 @@
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from runab import MeasurementError, loopgain, rawfile
+from runab.measure import LOOP_VECTORS
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURES = ROOT / "doc" / "figures"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+COLOURS = {"tt": "#303030", "ss_cold": "#3060d0", "ss_hot": "#d03030", "ff_cold": "#2e9d3c"}
+
+
+def loop_plot(runs):
+    figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        folder = runs / "loop" / corner
+        voltage_run = rawfile.read(folder / "loop_v.raw", LOOP_VECTORS, "AC Analysis")
+        current_run = rawfile.read(folder / "loop_i.raw", LOOP_VECTORS, "AC Analysis")
+        gain = loopgain.loop_gain(*(voltage_run.vectors[name] for name in LOOP_VECTORS),
+                                  *(current_run.vectors[name] for name in LOOP_VECTORS))
+        figures = loopgain.margins(voltage_run.axis, gain)
+        label = f"{corner}: {figures['ugf_hz'] / 1e6:.1f} MHz, {figures['phase_margin_deg']:.1f} deg"
+        magnitude_axis.semilogx(voltage_run.axis, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
+        phase_axis.semilogx(voltage_run.axis, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+
+    magnitude_axis.axhline(0, color="#909090", linewidth=0.8)
+    phase_axis.axhline(-180 + 55, color="#909090", linewidth=0.8, linestyle="--")
+    magnitude_axis.set_ylabel("|T| (dB)")
+    phase_axis.set_ylabel("phase of T (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    phase_axis.set_ylim(-200, 10)
+    magnitude_axis.legend(fontsize=8)
+    magnitude_axis.set_title("follower loop gain on the pad load, extracted core", fontsize=10)
+    for axis in (magnitude_axis, phase_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    return save(figure, "runab_loop_gain.png")
+
+
+def thd_plot(runs):
+    values = {}
+    with open(runs / "values.csv", newline="") as table:
+        for row in csv.DictReader(table):
+            if row["row"] not in ("thd", "thd_range"):
+                continue
+            where = row["where"].split()
+            centre = 0.9
+            for item in where[1:]:
+                name, _, value = item.partition("=")
+                if name == "centre":
+                    centre = float(value)
+            values[(where[0], centre)] = float(row["value"])
+
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    centres = [0.8, 0.9, 1.0]
+    for corner in CORNERS:
+        missing = [centre for centre in centres if (corner, centre) not in values]
+        if missing:
+            raise MeasurementError(f"{runs / 'values.csv'} has no thd figure of {corner} at {missing} V")
+        axis.plot(centres, [values[(corner, centre)] for centre in centres], "o-",
+                  color=COLOURS[corner], label=corner)
+    axis.axhline(-60, color="#909090", linewidth=0.8, linestyle="--")
+    axis.axhline(-70, color="#909090", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("tone centre (V), 1 Vpp at 1 MHz")
+    axis.set_ylabel("THD at the pad (dBc)")
+    axis.set_xticks(centres)
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.set_title("whole port, extracted core", fontsize=10)
+    return save(figure, "runab_thd.png")
+
+
+def spectrum_plot(model_run):
+    path = model_run / "model.npz"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file, run the model bench first")
+    data = np.load(path)
+    for name in ("tone_opamp_dbc", "tone_model_dbc", "record_dbc", "record_bin_hz"):
+        if name not in data.files:
+            raise MeasurementError(f"{path}: no array {name}")
+    corner = json.loads((model_run / "model.json").read_text())["corner"]
+
+    figure, (tone_axis, record_axis) = plt.subplots(2, 1, figsize=(6, 5.4))
+
+    # 1 MHz tone, eight periods: harmonic k sits in bin 8k
+    harmonics = np.arange(2, 10)
+    width = 0.38
+    for offset, name, colour, label in ((-width / 2, "tone_opamp_dbc", "#303030", "transistors, extracted core"),
+                                        (width / 2, "tone_model_dbc", "#d03030", "fitted model")):
+        levels = data[name][8 * harmonics]
+        tone_axis.bar(harmonics + offset, levels + 160, width, bottom=-160, color=colour, label=label)
+    tone_axis.set_xticks(harmonics)
+    tone_axis.set_xlabel("harmonic of 1 MHz")
+    tone_axis.set_ylabel("level (dBc)")
+    tone_axis.set_ylim(-160, -40)
+    tone_axis.legend(fontsize=8)
+    tone_axis.set_title(f"follower alone at {corner}, 1 Vpp centred at 0.9 V", fontsize=10)
+
+    frequency = np.arange(data["record_dbc"].size) * float(data["record_bin_hz"])
+    record_axis.plot(frequency[1:] / 1e6, np.maximum(data["record_dbc"][1:], -200), color="#3060d0", linewidth=0.8)
+    record_axis.axhline(-66, color="#909090", linewidth=0.8, linestyle="--")
+    record_axis.set_xlabel("frequency (MHz)")
+    record_axis.set_ylabel("level (dBc)")
+    record_axis.set_ylim(-200, 5)
+    record_axis.set_title("fitted model, 5 MHz tone, 64 periods", fontsize=10)
+    for axis in (tone_axis, record_axis):
+        axis.grid(True, linewidth=0.3)
+    return save(figure, "runab_model_spectrum.png")
+
+
+def save(figure, name):
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(FIGURES / name, dpi=100)
+    plt.close(figure)
+    return FIGURES / name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 datasheet/plots.py")
+    parser.add_argument("--corners", type=Path, required=True, help="spec folder of the thd and loop runs")
+    parser.add_argument("--model", type=Path, help="run folder of the model bench")
+    arguments = parser.parse_args(argv)
+    try:
+        made = [loop_plot(arguments.corners), thd_plot(arguments.corners)]
+        if arguments.model:
+            made.append(spectrum_plot(arguments.model))
+    except MeasurementError as error:
+        print(f"datasheet plots: {error}", file=sys.stderr)
+        return 1
+    for path in made:
+        print(path.relative_to(ROOT))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from runab import MeasurementError, model, spectrum
+from runab.loopgain import loop_gain, margins
+from runab.measure import LOOP_VECTORS
+from runab.rawfile import RawFileError, read
+
+from conftest import CASES, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# parameters of model_follower.cir
+DC_GAIN = 500e-6 * 10e6
+POLE1 = 1 / (2 * np.pi * 10e6 * 2e-12)
+POLE2 = 100e6
+SLEW = 20e-6 / 2e-12
+VMIN, VMAX = 0.05, 3.2
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    openvaf = shutil.which("openvaf")
+    assert openvaf, "openvaf is not on the PATH"
+    result = subprocess.run([openvaf, str(ROOT / "model" / "runab_follower.va"), "-o",
+                             str(folder / "runab_follower.osdi")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+@pytest.fixture(scope="module")
+def follower(compiled):
+    # pre_osdi takes its path from the deck's folder, so the deck runs beside the library
+    shutil.copyfile(CASES / "model_follower.cir", compiled / "model_follower.cir")
+    return simulate(compiled / "model_follower.cir", compiled)
+
+
+# sfdr on known tones
+
+def uneven_tone(spurs, f0=5e6, stop=15e-6, largest_step=0.5e-9):
+    generator = np.random.default_rng(11)
+    time = np.concatenate([[0.0], np.cumsum(generator.uniform(0.05, 1.0, 60000) * largest_step)])
+    time = time[time <= stop]
+    signal = 0.9 + 0.5 * np.sin(2 * np.pi * f0 * time)
+    for frequency, level in spurs:
+        signal += 0.5 * 10 ** (level / 20) * np.cos(2 * np.pi * frequency * time + 0.3)
+    return time, signal
+
+
+def test_sfdr_known_spur():
+    bin_hz = 5e6 / 64
+    time, signal = uneven_tone([(100 * bin_hz, -70.0), (10e6, -80.0)])
+    figures = spectrum.sfdr(time, signal)
+    assert figures["sfdr_db"] == pytest.approx(70.0, abs=0.05)
+    assert figures["spur_dbc"] == pytest.approx(-70.0, abs=0.05)
+    assert figures["spur_hz"] == pytest.approx(100 * bin_hz)
+    assert figures["amplitude_v"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_sfdr_harmonic_count():
+    time, signal = uneven_tone([(15e6, -66.0), (55e6, -60.0)])
+    assert spectrum.sfdr(time, signal, harmonics=9)["sfdr_db"] == pytest.approx(66.0, abs=0.05)
+    wider = spectrum.sfdr(time, signal, harmonics=11)
+    assert wider["sfdr_db"] == pytest.approx(60.0, abs=0.05)
+    assert wider["spur_hz"] == pytest.approx(55e6)
+
+
+def test_sfdr_without_fundamental():
+    time, signal = uneven_tone([])
+    with pytest.raises(MeasurementError, match="no fundamental"):
+        spectrum.sfdr(time, 0.9 + 0.5 * np.sin(2 * np.pi * 7e6 * time))
+    with pytest.raises(MeasurementError, match="record covers"):
+        spectrum.sfdr(time[time < 10e-6], signal[time < 10e-6])
+
+
+# fits on known responses
+
+def test_loop_fit_recovers_poles():
+    frequency = np.logspace(0, 9, 181)
+    fitted = model.fit_loop(frequency, model.two_pole(frequency, 4000.0, 6e3, 90e6), 2.5e7)
+    assert fitted["dc_gain"] == pytest.approx(4000.0, rel=1e-6)
+    assert fitted["pole1"] == pytest.approx(6e3, rel=1e-6)
+    assert fitted["pole2"] == pytest.approx(90e6, rel=1e-6)
+
+
+def test_loop_fit_rejects_a_notch():
+    frequency = np.logspace(0, 9, 181)
+    ratio = frequency / 3e6
+    notch = (1 - ratio ** 2 + 0.05j * ratio) / (1 - ratio ** 2 + 0.5j * ratio)
+    gain = model.two_pole(frequency, 4000.0, 6e3, 90e6) * notch
+    with pytest.raises(model.FitError, match="rms residual"):
+        model.fit_loop(frequency, gain, margins(frequency, gain)["ugf_hz"])
+
+
+def test_model_loop_fit(follower):
+    voltage_run = read(follower / "model_loop_v.raw", LOOP_VECTORS, "AC Analysis")
+    current_run = read(follower / "model_loop_i.raw", LOOP_VECTORS, "AC Analysis")
+    gain = loop_gain(*(voltage_run.vectors[name] for name in LOOP_VECTORS),
+                     *(current_run.vectors[name] for name in LOOP_VECTORS))
+    fitted = model.fit_loop(voltage_run.axis, gain, margins(voltage_run.axis, gain)["ugf_hz"])
+    assert fitted["dc_gain"] == pytest.approx(DC_GAIN, rel=1e-3)
+    assert fitted["pole1"] == pytest.approx(POLE1, rel=1e-3)
+    assert fitted["pole2"] == pytest.approx(POLE2, rel=1e-3)
+
+
+def test_model_slew(follower):
+    record = read(follower / "model_step.raw", ["v(step_out)"], "Transient Analysis")
+    rise, fall = model.slew_rates(record.axis, record.vectors["v(step_out)"])
+
+    # r1 takes V/r1 from imax on the way up and adds it on the way down, 0.45 % at 0.9 V
+    assert np.mean([rise, fall]) == pytest.approx(SLEW, rel=1e-3)
+    assert rise < SLEW < fall
+
+
+def test_model_swing(follower):
+    record = read(follower / "model_swing.raw", ["v(sweep_out)"], "DC transfer characteristic")
+    output = record.vectors["v(sweep_out)"]
+    assert model.clamp(DC_GAIN * record.axis, VMIN, VMAX) == pytest.approx(output, abs=2e-3)
+    fitted = model.fit_swing(record.axis, output, DC_GAIN)
+    assert fitted["vmin"] == pytest.approx(VMIN, abs=1e-4)
+    assert fitted["vmax"] == pytest.approx(VMAX, abs=1e-4)
+
+
+def test_common_mode_terms():
+    # |T| above the first pole follows gm1, here gm1·(1 + 0.03·x - 0.02·x²) with x = level - 0.9 V
+    frequency = np.logspace(0, 9, 181)
+    gains = [model.two_pole(frequency, 4000.0 * (1 + 0.03 * x - 0.02 * x * x), 6e3, 90e6)
+             for x in (-0.5, 0.0, 0.5)]
+    k2, k3 = model.common_mode_terms(frequency, gains)
+    assert k2 == pytest.approx(0.03, rel=1e-3)
+    assert k3 == pytest.approx(-0.02, rel=1e-3)
+
+
+# inputs that give no figure
+
+def run_main(monkeypatch, capsys, **settings):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+    status = model.main()
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def test_outside_signoff(monkeypatch, capsys):
+    status, output, error = run_main(monkeypatch, capsys)
+    assert status != 0 and " = " not in output
+    assert "SIGNOFF_DIR is not set" in error
+
+
+def test_missing_netlist(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* corner\n")
+    status, output, error = run_main(monkeypatch, capsys, SIGNOFF_DIR=tmp_path,
+                                     SIGNOFF_HEADER=tmp_path / "header.spice",
+                                     SIGNOFF_NETLIST=tmp_path / "cells.spice")
+    assert status != 0 and " = " not in output
+    assert "cells.spice: no such file" in error
+
+
+def test_wrong_kit_stops_the_first_run(compiled, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model, "OSDI", compiled / "runab_follower.osdi")
+    (tmp_path / "header.spice").write_text(".lib /opt/pdk/nokit/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n"
+                                           ".param vdd=3.3\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    status, output, error = run_main(monkeypatch, capsys, SIGNOFF_DIR=tmp_path,
+                                     SIGNOFF_HEADER=tmp_path / "header.spice",
+                                     SIGNOFF_NETLIST=tmp_path / "cells.spice")
+    assert status != 0 and " = " not in output
+    assert "ngspice run opamp_loop failed" in error
+    assert not (tmp_path / "model.json").exists()
+
+
+def test_deck_without_a_value(tmp_path):
+    bench = model.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    with pytest.raises(MeasurementError, match="no value for @high@, @low@"):
+        bench.run("opamp_step", {"rise": 1e-7, "width": 5e-7, "stop": 1.2e-6, "step": 1e-9}, ["opamp_step.raw"])
+    with pytest.raises(MeasurementError, match="takes no value"):
+        bench.run("opamp_loop", {"level": 0.9, "gain": 1.0}, [])
+
+
+def test_stale_raw_file_is_not_read(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "DECKS", CASES)
+    (tmp_path / "model_quiet.raw").write_bytes((CASES / "model_quiet.sp").read_bytes())
+    bench = model.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    (raw,) = bench.run("model_quiet", {}, ["model_quiet.raw"])
+    with pytest.raises(RawFileError, match="no such raw file"):
+        read(raw, ["v(out)"], "Transient Analysis")
