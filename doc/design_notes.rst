@@ -217,6 +217,84 @@ Empty raw files read as valid
    cut inside its header. The measurement code checks the header and the data length itself
    before reading, so such a file fails with a clear error.
 
+Follower model
+--------------
+
+Every figure in this section comes from the model bench run alone at the corner named
+(``signoff sim signoff/runab.toml model --corner ...``), fitted to the extracted core.
+
+Kit start-up file found no models
+   The machine sets ``PDK`` to another kit, so the kit's ``.spiceinit`` loaded no PSP or
+   r3_cmc devices and ngspice ran no simulation. Every run of the model bench now gets its own
+   copy of the kit's ``.spiceinit``, with ``PDK=ihp-sg13g2`` and ``HOME`` set to the run folder.
+
+Swing fit diverged
+   With the open-loop gain and the clamp's knee both free, the fit of the DC sweep ran to a
+   gain of 130 dB and a knee of 247 V, because the op amp approaches its output limits
+   gradually. A knee fitted on the output came out at 0.2 to 0.3 V, which would have cut the
+   model's loop gain by about 20 % at the bottom of a 1 Vpp tone at every frequency, where the
+   transistors lose only DC gain. The knee is now fixed at 25 mV and the gain at the loop's DC
+   gain, and only the two limits and an offset are fitted.
+
+Sign of the second-order term flipped at ss_hot
+   The first fit took the sign of the second-order coefficient from the phase of HD2. The op
+   amp's HD2 lies at -8 to +38 deg while the model's common-mode term puts it near ±90 deg, so
+   that choice was weak. Signs and starting values now come from the loop gain at 1 MHz with
+   the input at 0.4, 0.9 and 1.4 V, which is the pair's own gm against the common mode. The fit
+   then needs 12 to 15 model runs instead of 24.
+
+Fit kept running near its solution
+   The least-squares fit of the harmonics repeated model runs once its cost was almost zero.
+   It now stops on a parameter tolerance of 1e-4 and after 30 runs at most, and fails if HD2
+   and HD3 are not within 0.5 dB of the transistors'.
+
+Distortion at 5 MHz
+   The model reproduces HD2 and HD3 at 1 MHz by construction, but its 5 MHz record differs from
+   the transistors (buffer alone, ``signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg
+   --corner tt,ss_hot --at frequency=5meg``, extracted core). At tt the model gives HD2 of
+   -61.7 dBc and HD3 of -55.2 dBc against -53.3 and -60.2 dBc, and at ss_hot -60.0 and
+   -51.5 dBc against -51.0 and -56.3 dBc. The tanh of the transconductor makes HD3 grow as the
+   cube of the frequency, while the transistors' HD2 grows faster than the model's single
+   common-mode term allows. A second-order term that grows with frequency would need a
+   transistor tone at a second frequency at every corner, which the bench does not run. The
+   stretch row sfdr_model (66 dB) is missed with 51.5 dB at ss_hot, and the transistors miss
+   it as well (51.0 dB at ss_hot). Reaching it would take about 13 dB less HD2 at 5 MHz, that
+   is a unity-gain frequency about four times higher or a pair whose gm moves four times less
+   with the common mode. The second pole near 100 MHz rules out the first within the supply
+   current, so the row stays listed as missed.
+
+The compensation fault moves the fitted model
+   With ``tests/faults/compensation_cap_narrow.patch`` applied to a copy (Cc of 0.43 pF), the
+   model bench at tt (``signoff sim signoff/runab.toml model --corner tt`` on the copy) fits a
+   unity-gain frequency of 63.1 MHz against 40.1 MHz, a second pole of 30.6 MHz against
+   107 MHz, and a model phase margin of 25.9 deg against 69.5 deg. The model still tracks the
+   transistors (0.68 % apart), so the fault is caught by the phase margin row of the port, as
+   its fault entry says. The faulty loop also gives the model an SFDR of 69.4 dB at 5 MHz,
+   above the stretch row, because the narrow Cc raises the loop gain at 10 MHz.
+
+Decoder logic and its flow
+--------------------------
+
+Older cell Liberty in the flow's platform
+   The stock platform for the kit reads its own copies of the cell Liberty, an older release
+   with other tables and footprint names. The flow configuration sets the typical, slow and
+   fast files to the kit's own, so that repair and the final timing use the same views.
+
+Filler is placed after the routing check
+   The stock flow adds filler after detailed routing, so its DRC report never sees the filler
+   cells. The filler list therefore holds no decap cells, which could break the routing
+   rules unseen.
+
+An unconstrained output reads as infinite slack
+   An output without an output delay reports an infinite slack, which would pass a bound of
+   0 ns. The flow script checks the setup and hold slack of every output and fails on any that
+   is not finite. Removing one output delay by hand made the script fail, as it should.
+
+Ports on opposite edges
+   The pin placer put the outputs on the north edge and the inputs on the south, so one net
+   runs about 200 um across the core. The slack is not affected. A block for integration
+   would pin its ports to the edge that faces the switches.
+
 Budget check at the extremes
 ----------------------------
 

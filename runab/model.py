@@ -341,6 +341,8 @@ def measure(folder, header, netlist):
     record = rawfile.read(raw, ["v(pad)"], "Transient Analysis")
     sfdr = spectrum.sfdr(record.axis, record.vectors["v(pad)"], f0=RECORD["frequency"],
                          settle=RECORD["settle"], periods=RECORD["periods"], harmonics=SFDR_HARMONICS)
+    record_harmonics = spectrum.thd(record.axis, record.vectors["v(pad)"], f0=RECORD["frequency"],
+                                    settle=RECORD["settle"], periods=RECORD["periods"], harmonics=SFDR_HARMONICS)
     long_record = spectrum.coherent_record(record.axis, record.vectors["v(pad)"], RECORD["frequency"],
                                            RECORD["settle"], RECORD["periods"], SFDR_HARMONICS)
 
@@ -348,6 +350,8 @@ def measure(folder, header, netlist):
         "ugf_error_pct": abs(model_loop["ugf_hz"] - opamp_loop["ugf_hz"]) / opamp_loop["ugf_hz"] * 100,
         "sfdr_db": sfdr["sfdr_db"],
         "sfdr_spur_mhz": sfdr["spur_hz"] / 1e6,
+        "record_hd2_dbc": record_harmonics["hd2_dbc"],
+        "record_hd3_dbc": record_harmonics["hd3_dbc"],
         "ugf_opamp_mhz": opamp_loop["ugf_hz"] / 1e6,
         "ugf_model_mhz": model_loop["ugf_hz"] / 1e6,
         "phase_margin_opamp_deg": opamp_loop["phase_margin_deg"],

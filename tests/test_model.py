@@ -148,6 +148,14 @@ def run_main(monkeypatch, capsys, **settings):
     return status, captured.out, captured.err
 
 
+def run_in_folder(folder, monkeypatch, capsys):
+    status, output, error = run_main(monkeypatch, capsys, SIGNOFF_DIR=folder,
+                                     SIGNOFF_HEADER=folder / "header.spice",
+                                     SIGNOFF_NETLIST=folder / "cells.spice")
+    assert status != 0 and " = " not in output
+    return error
+
+
 def test_outside_signoff(monkeypatch, capsys):
     status, output, error = run_main(monkeypatch, capsys)
     assert status != 0 and " = " not in output
@@ -156,11 +164,7 @@ def test_outside_signoff(monkeypatch, capsys):
 
 def test_missing_netlist(tmp_path, monkeypatch, capsys):
     (tmp_path / "header.spice").write_text("* corner\n")
-    status, output, error = run_main(monkeypatch, capsys, SIGNOFF_DIR=tmp_path,
-                                     SIGNOFF_HEADER=tmp_path / "header.spice",
-                                     SIGNOFF_NETLIST=tmp_path / "cells.spice")
-    assert status != 0 and " = " not in output
-    assert "cells.spice: no such file" in error
+    assert "cells.spice: no such file" in run_in_folder(tmp_path, monkeypatch, capsys)
 
 
 def test_wrong_kit_stops_the_first_run(compiled, tmp_path, monkeypatch, capsys):
@@ -168,11 +172,7 @@ def test_wrong_kit_stops_the_first_run(compiled, tmp_path, monkeypatch, capsys):
     (tmp_path / "header.spice").write_text(".lib /opt/pdk/nokit/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n"
                                            ".param vdd=3.3\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
-    status, output, error = run_main(monkeypatch, capsys, SIGNOFF_DIR=tmp_path,
-                                     SIGNOFF_HEADER=tmp_path / "header.spice",
-                                     SIGNOFF_NETLIST=tmp_path / "cells.spice")
-    assert status != 0 and " = " not in output
-    assert "ngspice run opamp_loop failed" in error
+    assert "ngspice run opamp_loop failed" in run_in_folder(tmp_path, monkeypatch, capsys)
     assert not (tmp_path / "model.json").exists()
 
 
