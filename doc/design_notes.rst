@@ -551,6 +551,14 @@ the project.
      - in the lower row of the input pair the gate lines are swapped, so two units of M1 and
        two of M2 trade gates
      - caught by LVS (``signoff run signoff/runab_opamp.toml``)
+   * - ``compensation_cap_narrow.patch``
+     - Cc drawn 8 um wide instead of 36 um, in the schematic and the layout, so 0.43 pF
+     - caught by the row phase_margin (21.3 deg at ff_cold, 24.5 to 27.9 deg at the other
+       corners, ``signoff run signoff/runab.toml``). The fitted model moves with it, as
+       described under Follower model.
+   * - ``logic_select_swapped.patch``
+     - the decoder takes the select bits in the wrong order for channels 1 and 2
+     - caught by the row logic_bench (28 failures, ``signoff run signoff/runab.toml``)
    * - ``busy_input_repeated.patch``
      - the busy gate of channel 0 takes gp2 twice and drops gp3
      - missed. The select bench stays within every bound at tt, ss_cold, ss_hot and ff_cold

@@ -35,14 +35,21 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 | function, settled pad error, every corner | at most 10 mV | 1.43 mV | ss_hot | signoff/runab.toml | extracted core |
 | function, every one of 30 mismatch samples (project row) | at most 10 mV | 4.25 mV | tt, sample 18 | signoff/runab.toml | extracted core |
 | THD, stretch | at most -70 dBc | -72.3 dBc | ss_hot | signoff/runab.toml | extracted core |
+| model unity-gain frequency against the transistors | at most 15 % | 4.24 % | ss_cold | signoff/runab.toml | model against extracted core |
+| model SFDR, 1 Vpp at 5 MHz, stretch | at least 66 dB | 51.5 dB, missed | ss_hot | signoff/runab.toml | model |
+| decoder RTL, self-checking bench | 0 failures | 0 of 128 checks | Icarus | signoff/runab.toml | RTL |
+| decoder RTL, unknown outputs while disabled | 0 | 0 | Icarus | signoff/runab.toml | RTL |
+| decoder flow, worst setup slack, slow and fast with 5 % derate | at least 0 ns | 3.03 ns | slow | signoff/runab.toml | routed block |
+| decoder flow, worst hold slack | at least 0 ns | 6.14 ns | fast | signoff/runab.toml | routed block |
+| decoder flow, routing and antenna violations | 0 | 0 | | signoff/runab.toml | routed block |
 | select change, peak source current (project goal) | at most 300 uA | 175 uA | ff_cold | signoff/runab.toml | extracted core |
 | select change, lowest mux_out (project goal) | at least 0.08 V | 0.120 V | ff_cold | signoff/runab.toml | extracted core |
 | select change, outgoing source current (project goal) | at most 150 uA | 75.9 uA | ff_cold | signoff/runab.toml | extracted core |
 | select change, uninvolved source current (project goal) | at most 10 uA | 2.22 uA | ff_cold | signoff/runab.toml | extracted core |
 
-`signoff run signoff/runab_opamp.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the extracted core 157.7 x 67.2 um with 730 fF of wiring capacitance. `signoff run signoff/runab.toml` ends in SIGNOFF OPEN. The rows of the model (unity-gain frequency agreement, 5 MHz SFDR), the decoder RTL (bench and reset test) and its OpenROAD flow (slack and violations) have no bench yet. They stand in `signoff/pending` with the other parts not built yet (model, logic, flow, datasheet and two planted faults).
+`signoff run signoff/runab_opamp.toml` ends in SIGNOFF PASS: DRC clean, LVS matched, the extracted core 157.7 x 67.2 um with 730 fF of wiring capacitance. `signoff run signoff/runab.toml` ends in SIGNOFF PASS, and each of its three planted faults (a bias diode of the wrong width, a compensation capacitor drawn too narrow, swapped select bits in the decoder RTL) is caught. The one figure not met is the stretch row of the model's 5 MHz SFDR, which `signoff/pending` lists with its best figure and reason. The transistor buffer misses it too (51.0 dB at ss_hot), so the model does not hide a better circuit.
 
-The design notes (`doc/design_notes.rst`) hold the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the enable time and pad excursion.
+The datasheet (`doc/datasheet.rst`) gives every row at each corner, the error budget (offset, the distortion of the mux and of the buffer, noise from `.noise`), the compensation, the enable and channel-change times, the model and the decoder. The design notes (`doc/design_notes.rst`) hold every design failure with its cause and fix, and the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the 5 MHz runs of the model and of the buffer.
 
 ![op amp core layout](doc/figures/runab_opamp_layout.png)
 
@@ -53,9 +60,9 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp and runs every testbench at the typical corner, ending with its results table. `make layout` draws the op amp core into `build/gds/runab_opamp.gds` and redraws its picture. `make check` is the test command: it builds the tables and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/`. `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI.
+`make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model and runs every testbench at the typical corner, ending with its results table. `make layout` draws the op amp core into `build/gds/runab_opamp.gds` and redraws its picture. `make check` is the test command: it builds the tables and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/`. `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI. `make datasheet` runs the datasheet's own benches (noise, the mux and the buffer alone, the buffer at 5 MHz) through `datasheet/runab_datasheet.toml` and redraws its plots. `make logic` and `make flow` run the decoder RTL's testbench and its OpenROAD flow alone.
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout (for the kit's PCells), Python 3 and `signoff`, the sign-off command of the design flow, which runs Magic, Netgen and KLayout for DRC, LVS and extraction. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout (for the kit's PCells), OpenVAF (for the model), Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 and `signoff`, the sign-off command of the design flow, which runs Magic, Netgen and KLayout for DRC, LVS and extraction. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
 
 ## Layout of the repository
 
@@ -63,10 +70,14 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngs
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `runab` |
 | `benches/` | ngspice testbenches, named as the figures of the specification |
-| `runab/` | measurement code: THD from a transient record, loop gain and margins from two AC runs |
+| `runab/` | measurement code: THD and SFDR from a transient record, loop gain and margins from two AC runs; the model bench and its fit |
 | `scripts/` | gm/ID tables from kit sweeps, and the op amp sizing |
 | `layout/` | gdstk script that draws the op amp core from the kit's PCells, and its picture |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the four crossing corners, run once outside CI |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and the layout picture |
+| `model/` | Verilog-A model of the follower, fitted by `runab/model.py` |
+| `rtl/` | SystemVerilog of the decoder's function, the reference of the hv gate netlist |
+| `flow/` | OpenROAD flow configuration, constraints and script of the decoder RTL |
+| `datasheet/` | configuration of the datasheet's own runs, and the plot script |
+| `doc/` | datasheet, design review table, design notes and the plots |
