@@ -64,7 +64,8 @@ ff_cold on the schematic.
      - minor
      - A fitted second-order term in the model, and HD2 and HD3 compared with the transistor
        thd bench at one corner.
-     - model bench (not built yet, listed as pending)
+     - model bench (model_hd2_dbc and model_hd3_dbc beside opamp_hd2_dbc and opamp_hd3_dbc at
+       every corner), datasheet section Model
    * - R7
      - M5 was given its own gm/ID although the offset condition at equal L forces the current
        density of M4.
