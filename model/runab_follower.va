@@ -4,7 +4,7 @@
 module runab_follower(inp, inn, out);
     inout inp, inn, out;
     electrical inp, inn, out;
-    electrical first, second;
+    electrical first, second, tail;
 
     // transconductor and first pole
     parameter real gm1 = 524u from (0:inf);
@@ -21,12 +21,16 @@ module runab_follower(inp, inn, out);
     parameter real vmax = 3.29;
     parameter real vsoft = 25m from (0:inf);
 
-    // gm1 against the input common mode
+    // tail current against the input common mode, and the tail node's capacitance
     parameter real vcm0 = 0.9;
     parameter real k2 = 0;
     parameter real k3 = 0;
+    parameter real ctail = 0 from [0:inf);
 
-    real vcm, gm, i1, v2;
+    // limit shape, from the tanh of a pair in weak inversion (0) towards a square-law pair (5/24)
+    parameter real a3 = 0 from [0:inf);
+
+    real common, vcm, itail, drive, i1, v2;
 
     analog function real softplus;
         input x;
@@ -40,11 +44,18 @@ module runab_follower(inp, inn, out);
     endfunction
 
     analog begin
-        // the common mode moves the pair's gm through its tail and body, which the loop leaves in place
-        vcm = V(inp) - vcm0;
-        gm = gm1 * (1 + k2 * vcm + k3 * vcm * vcm);
+        // the tail node follows the common mode through the pair's sources
+        common = (V(inp) + V(inn)) / 2;
+        I(tail) <+ 2 * gm1 * (V(tail) - common) + ctail * ddt(V(tail));
 
-        i1 = imax * tanh(gm * V(inp, inn) / imax);
+        // the common mode moves the tail source's current and the pair's body, which the loop leaves
+        // in place, and the pair gets what the tail node does not take
+        vcm = common - vcm0;
+        itail = imax * (1 + k2 * vcm + k3 * vcm * vcm) - 2 * gm1 * (common - V(tail));
+
+        // the cubic term of the pair's limit is a3 - 1/3 of the drive's cube
+        drive = gm1 * V(inp, inn) / imax;
+        i1 = itail * tanh(drive + a3 * drive * drive * drive);
         I(first) <+ V(first) / r1 + c1 * ddt(V(first)) - i1;
 
         I(second) <+ g2 * (V(second) - V(first)) + g2 / (2 * `M_PI * f2) * ddt(V(second));

@@ -49,9 +49,19 @@ SLEW_ITERATIONS = 6
 
 # 1 MHz tone of the harmonic fit, timed as the thd bench
 TONE = {"frequency": 1e6, "settle": 3e-6, "periods": 8, "step": 1e-9}
+
+# second tone at the long record's 5 MHz, so that the fit holds where the record is read and HD3
+# stays clear of the null near 2 MHz between its two sources. The follower settles within 0.5 us,
+# so 16 periods after 2 us give the same figures as the thd bench's 40 after 3 us.
+UPPER_TONE = {"frequency": 5e6, "settle": 2e-6, "periods": 16, "step": 1e-9}
+TONES = (TONE, UPPER_TONE)
+
 TONE_HARMONICS = 9
 HARMONIC_TOLERANCE_DB = 0.5
-HARMONIC_RUNS = 30
+HARMONIC_EVALUATIONS = 40
+
+# a3 at 1/3 takes the cubic term out of the pair's limit
+SHAPE_LIMIT = 1 / 3
 
 # long 5 MHz record of the model for its SFDR
 RECORD = {"frequency": 5e6, "settle": 2e-6, "periods": 64, "step": 0.5e-9}
@@ -148,13 +158,20 @@ def slew_rates(time, output):
     return rates
 
 
-def harmonics(time, signal):
-    """HD2 and HD3 (dBc) and the coherent record of the TONE."""
-    figures = spectrum.thd(time, signal, f0=TONE["frequency"], settle=TONE["settle"],
-                           periods=TONE["periods"], harmonics=TONE_HARMONICS)
-    record = spectrum.coherent_record(time, signal, TONE["frequency"], TONE["settle"], TONE["periods"],
+def harmonics(time, signal, tone=TONE):
+    """HD2 and HD3 (dBc) and the coherent record of a tone."""
+    figures = spectrum.thd(time, signal, f0=tone["frequency"], settle=tone["settle"],
+                           periods=tone["periods"], harmonics=TONE_HARMONICS)
+    record = spectrum.coherent_record(time, signal, tone["frequency"], tone["settle"], tone["periods"],
                                       TONE_HARMONICS)
     return figures, record
+
+
+def tone_harmonics(bench, template, values, tone):
+    """Harmonics of the pad voltage of one tone run."""
+    (raw,) = bench.run(template, {**values, **tone_timing(tone)}, [f"{template}.raw"])
+    record = rawfile.read(raw, ["v(pad)"], "Transient Analysis")
+    return harmonics(record.axis, record.vectors["v(pad)"], tone)
 
 
 # model of the clamp and the loop, as in runab_follower.va
@@ -210,11 +227,11 @@ def fit_swing(difference, output, dc_gain):
 
 
 def parameters(loop, swing, slew):
-    """Model parameters before the slew and harmonic fits refine imax, k2 and k3."""
+    """Model parameters before the slew and harmonic fits refine imax, k2, k3, ctail and a3."""
     gm1 = 2 * np.pi * loop["dc_gain"] * loop["pole1"] * COMPENSATION
     return {"gm1": gm1, "imax": slew * COMPENSATION, "r1": loop["dc_gain"] / gm1, "c1": COMPENSATION,
             "f2": loop["pole2"], "vmin": swing["vmin"], "vmax": swing["vmax"], "vsoft": KNEE,
-            "vcm0": CENTRE, "k2": 0.0, "k3": 0.0}
+            "vcm0": CENTRE, "k2": 0.0, "k3": 0.0, "ctail": 0.0, "a3": 0.0}
 
 
 def fit_slew(bench, values, target):
@@ -244,41 +261,54 @@ def common_mode_terms(frequency, gains):
     return k2, k3
 
 
-def fit_harmonics(bench, values, target, start):
-    """k2 and k3 that give the model the op amp's HD2 and HD3 at 1 MHz.
+def tail_capacitance(rise, fall, compensation=COMPENSATION):
+    """ctail (F) that gives the model the op amp's rising and falling slew rates.
 
-    A level fixes a coefficient only up to its sign, so each stays on the side of its start,
-    which the loop runs at the tone's ends measure on gm1 of the op amp.
+    While the output slews the common mode moves at half the slew rate, so the tail node takes
+    ctail·SR/2 from imax on the way up and gives it back on the way down.
     """
-    runs = {}
+    return 2 * compensation * (fall - rise) / (fall + rise)
 
-    def simulate(k2, k3):
-        key = (float(k2), float(k3))
-        if key not in runs:
-            if len(runs) >= HARMONIC_RUNS:
-                raise FitError(f"harmonic fit: no solution within {HARMONIC_RUNS} model runs")
-            tone = {**values, "k2": k2, "k3": k3, **tone_timing(TONE)}
-            (raw,) = bench.run("follower_tone", tone, ["follower_tone.raw"])
-            record = rawfile.read(raw, ["v(pad)"], "Transient Analysis")
-            runs[key] = harmonics(record.axis, record.vectors["v(pad)"])
-        return runs[key]
 
-    wanted = np.array([target[0]["hd2_dbc"], target[0]["hd3_dbc"]])
+def fit_harmonics(bench, values, targets, start):
+    """k2, k3, ctail and a3 that give the model the op amp's HD2 and HD3 at each of the TONES.
+
+    A level fixes k2 and k3 only up to their sign, so each stays on the side of its start, which
+    the loop runs at the tone's ends measure on gm1 of the op amp. ctail stays positive, and a3
+    between the tanh and SHAPE_LIMIT. ctail is fitted in pF, on the scale of the other three.
+    """
+    evaluations = {}
+
+    def simulate(x):
+        key = tuple(float(value) for value in x)
+        if key not in evaluations:
+            if len(evaluations) >= HARMONIC_EVALUATIONS:
+                raise FitError(f"harmonic fit: no solution within {HARMONIC_EVALUATIONS} evaluations "
+                               f"of {len(TONES)} model runs")
+            k2, k3, ctail, a3 = key
+            trial = {**values, "k2": k2, "k3": k3, "ctail": ctail * 1e-12, "a3": a3}
+            evaluations[key] = [tone_harmonics(bench, "follower_tone", trial, tone) for tone in TONES]
+        return evaluations[key]
+
+    names = ("hd2_dbc", "hd3_dbc")
+    wanted = np.array([target[0][name] for target in targets for name in names])
 
     def residual(x):
-        figures = simulate(*x)[0]
-        return np.array([figures["hd2_dbc"], figures["hd3_dbc"]]) - wanted
+        return np.array([figures[0][name] for figures in simulate(x) for name in names]) - wanted
 
-    sides = [1.0 if value >= 0 else -1.0 for value in start]
-    bounds = ([0.0 if side > 0 else -np.inf for side in sides], [np.inf if side > 0 else 0.0 for side in sides])
-    start = [side * max(abs(value), 1e-4) for side, value in zip(sides, start)]
-    result = least_squares(residual, start, bounds=bounds, x_scale=[0.01, 0.01], diff_step=1e-2,
-                           xtol=1e-4, ftol=1e-6, max_nfev=HARMONIC_RUNS)
+    sides = [1.0 if start[name] >= 0 else -1.0 for name in ("k2", "k3")]
+    lower = [0.0 if side > 0 else -np.inf for side in sides] + [0.0, 0.0]
+    upper = [np.inf if side > 0 else 0.0 for side in sides] + [np.inf, SHAPE_LIMIT]
+    first = [side * max(abs(start[name]), 1e-4) for side, name in zip(sides, ("k2", "k3"))]
+    first += [max(start["ctail"] * 1e12, 1e-3), min(max(start["a3"], 1e-4), SHAPE_LIMIT / 2)]
+    result = least_squares(residual, first, bounds=(lower, upper), x_scale=[0.01, 0.01, 0.1, 0.1],
+                           diff_step=1e-2, xtol=1e-4, ftol=1e-6, max_nfev=HARMONIC_EVALUATIONS)
     if not result.success or np.max(np.abs(result.fun)) > HARMONIC_TOLERANCE_DB:
         raise FitError(f"harmonic fit: {result.message}, residual {np.round(result.fun, 2).tolist()} dB "
                        f"against {HARMONIC_TOLERANCE_DB} dB")
-    k2, k3 = result.x
-    return k2, k3, simulate(k2, k3), len(runs)
+    k2, k3, ctail, a3 = result.x
+    fitted = {"k2": k2, "k3": k3, "ctail": ctail * 1e-12, "a3": a3}
+    return fitted, simulate(result.x), len(TONES) * len(evaluations)
 
 
 # the command
@@ -321,21 +351,28 @@ def measure(folder, header, netlist):
     (raw,) = bench.run("opamp_swing", swing_values, ["opamp_swing.raw"])
     sweep = rawfile.read(raw, ["v(out)"], "DC transfer characteristic")
 
-    (raw,) = bench.run("opamp_tone", tone_timing(TONE), ["opamp_tone.raw"])
-    record = rawfile.read(raw, ["v(pad)"], "Transient Analysis")
-    opamp_tone = harmonics(record.axis, record.vectors["v(pad)"])
+    # the 1 MHz tone last, so that its deck stays in the folder
+    opamp_upper = tone_harmonics(bench, "opamp_tone", {}, UPPER_TONE)
+    opamp_tone = tone_harmonics(bench, "opamp_tone", {}, TONE)
 
     # fit
     loop = fit_loop(frequency, opamp_gain, opamp_loop["ugf_hz"])
     swing = fit_swing(sweep.axis, sweep.vectors["v(out)"], loop["dc_gain"])
     values = parameters(loop, swing, np.mean(opamp_slew))
-    values["imax"], model_slew = fit_slew(bench, values, np.mean(opamp_slew))
-    values["k2"], values["k3"], model_tone, harmonic_runs = fit_harmonics(bench, values, opamp_tone,
-                                                                          (k2_loop, k3_loop))
+    values["imax"], _ = fit_slew(bench, values, np.mean(opamp_slew))
+    ctail_slew = tail_capacitance(*opamp_slew)
+    start = {"k2": k2_loop, "k3": k3_loop, "ctail": ctail_slew, "a3": 0.0}
+    fitted, (model_tone, model_upper), harmonic_runs = fit_harmonics(bench, values, (opamp_tone, opamp_upper),
+                                                                     start)
+    values.update(fitted)
 
     # model runs
     model_frequency, model_gain = loop_response(bench, "follower_loop", {**values, "level": CENTRE})
     model_loop = loopgain.margins(model_frequency, model_gain)
+
+    (raw,) = bench.run("follower_step", {**values, **STEP}, ["follower_step.raw"])
+    record = rawfile.read(raw, ["v(out)"], "Transient Analysis")
+    model_slew = slew_rates(record.axis, record.vectors["v(out)"])
 
     (raw,) = bench.run("follower_tone", {**values, **tone_timing(RECORD)}, ["follower_tone.raw"])
     record = rawfile.read(raw, ["v(pad)"], "Transient Analysis")
@@ -360,10 +397,16 @@ def measure(folder, header, netlist):
         "opamp_hd3_dbc": opamp_tone[0]["hd3_dbc"],
         "model_hd2_dbc": model_tone[0]["hd2_dbc"],
         "model_hd3_dbc": model_tone[0]["hd3_dbc"],
+        "opamp_hd2_5mhz_dbc": opamp_upper[0]["hd2_dbc"],
+        "opamp_hd3_5mhz_dbc": opamp_upper[0]["hd3_dbc"],
+        "model_hd2_5mhz_dbc": model_upper[0]["hd2_dbc"],
+        "model_hd3_5mhz_dbc": model_upper[0]["hd3_dbc"],
         "slew_v_per_us": np.mean(opamp_slew) / 1e6,
         "slew_rise_v_per_us": opamp_slew[0] / 1e6,
         "slew_fall_v_per_us": opamp_slew[1] / 1e6,
-        "slew_model_v_per_us": model_slew / 1e6,
+        "slew_model_v_per_us": np.mean(model_slew) / 1e6,
+        "slew_model_rise_v_per_us": model_slew[0] / 1e6,
+        "slew_model_fall_v_per_us": model_slew[1] / 1e6,
         "dc_gain_db": 20 * np.log10(loop["dc_gain"]),
         "pole1_khz": loop["pole1"] / 1e3,
         "pole2_mhz": loop["pole2"] / 1e6,
@@ -375,6 +418,9 @@ def measure(folder, header, netlist):
         "k3_per_v2": values["k3"],
         "k2_loop_per_v": k2_loop,
         "k3_loop_per_v2": k3_loop,
+        "ctail_pf": values["ctail"] * 1e12,
+        "ctail_slew_pf": ctail_slew * 1e12,
+        "a3": values["a3"],
         "loop_fit_rms": loop["loop_rms"],
         "swing_fit_rms_mv": swing["swing_rms"] * 1e3,
         "harmonic_fit_runs": harmonic_runs,
@@ -394,6 +440,8 @@ def measure(folder, header, netlist):
         tone_model_dbc=levels(model_tone[1], TONE["periods"], TONE_HARMONICS),
         tone_opamp_period=opamp_tone[1][-spectrum.SAMPLES_PER_PERIOD:],
         tone_model_period=model_tone[1][-spectrum.SAMPLES_PER_PERIOD:],
+        upper_opamp_dbc=levels(opamp_upper[1], UPPER_TONE["periods"], TONE_HARMONICS),
+        upper_model_dbc=levels(model_upper[1], UPPER_TONE["periods"], TONE_HARMONICS),
         record_dbc=levels(long_record, RECORD["periods"], SFDR_HARMONICS),
         record_bin_hz=RECORD["frequency"] / RECORD["periods"])
     return figures

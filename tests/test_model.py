@@ -40,6 +40,12 @@ def follower(compiled):
     return simulate(compiled / "model_follower.cir", compiled)
 
 
+@pytest.fixture(scope="module")
+def tail(compiled):
+    shutil.copyfile(CASES / "model_tail.cir", compiled / "model_tail.cir")
+    return simulate(compiled / "model_tail.cir", compiled)
+
+
 # sfdr on known tones
 
 def uneven_tone(spurs, f0=5e6, stop=15e-6, largest_step=0.5e-9):
@@ -134,6 +140,83 @@ def test_common_mode_terms():
     k2, k3 = model.common_mode_terms(frequency, gains)
     assert k2 == pytest.approx(0.03, rel=1e-3)
     assert k3 == pytest.approx(-0.02, rel=1e-3)
+
+
+def test_tail_capacitance_from_slew(tail):
+    record = read(tail / "model_tail_step.raw", ["v(plain_out)", "v(tail_out)"], "Transient Analysis")
+    plain, loaded = (model.tail_capacitance(*model.slew_rates(record.axis, record.vectors[name]), 2e-12)
+                     for name in ("v(plain_out)", "v(tail_out)"))
+
+    # r1 alone gives the plain follower 18 fF
+    assert loaded - plain == pytest.approx(0.2e-12, rel=1e-2)
+
+
+def test_transconductor_at_dc(tail):
+    record = read(tail / "model_tail_pair.raw", ["v(pair_out)"], "DC transfer characteristic")
+    difference = record.axis
+    drive = 500e-6 * difference / 20e-6
+    common = difference / 2
+    expected = 10e3 * 20e-6 * (1 + 0.03 * common - 0.02 * common ** 2) * np.tanh(drive + 0.15 * drive ** 3)
+    assert record.vectors["v(pair_out)"] == pytest.approx(expected, abs=1e-5)
+
+
+# harmonics of the second tone
+
+def test_upper_tone_harmonics():
+    time, signal = uneven_tone([])
+    signal += 0.5 * 10 ** (-53 / 20) * np.cos(2 * np.pi * 10e6 * time + 0.4)
+    signal += 0.5 * 10 ** (-60 / 20) * np.sin(2 * np.pi * 15e6 * time - 1.1)
+    figures, record = model.harmonics(time, signal, model.UPPER_TONE)
+    assert figures["hd2_dbc"] == pytest.approx(-53.0, abs=0.02)
+    assert figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.02)
+    assert record.size == model.UPPER_TONE["periods"] * spectrum.SAMPLES_PER_PERIOD
+    with pytest.raises(MeasurementError, match="record covers"):
+        model.harmonics(time[time < 5e-6], signal[time < 5e-6], model.UPPER_TONE)
+
+
+def fake_harmonics(bench, template, values, tone):
+    # HD2 from the common mode in quadrature with the tail's share, HD3 from k3 and the limit
+    f = tone["frequency"] / 1e6
+    hd2 = abs(1j * values["k2"] * 5e-3 * f + values["ctail"] * 1e12 * 1.5e-3 * f ** 2)
+    hd3 = abs(values["k3"] * 1.5e-3 * f - (1 / 3 - values["a3"]) * 1.5e-5 * f ** 3)
+    return {"hd2_dbc": 20 * np.log10(hd2), "hd3_dbc": 20 * np.log10(hd3)}, None
+
+
+def fake_targets(**wanted):
+    return [fake_harmonics(None, "opamp_tone", wanted, tone) for tone in model.TONES]
+
+
+def test_harmonic_fit_recovers_terms(monkeypatch):
+    monkeypatch.setattr(model, "tone_harmonics", fake_harmonics)
+    targets = fake_targets(k2=0.025, k3=-0.022, ctail=0.14e-12, a3=0.15)
+    start = {"k2": 0.02, "k3": -0.03, "ctail": 0.3e-12, "a3": 0.0}
+    fitted, figures, runs = model.fit_harmonics(None, {}, targets, start)
+    assert fitted["k2"] == pytest.approx(0.025, rel=1e-2)
+    assert fitted["k3"] == pytest.approx(-0.022, rel=1e-2)
+    assert fitted["ctail"] == pytest.approx(0.14e-12, rel=1e-2)
+    assert fitted["a3"] == pytest.approx(0.15, rel=1e-2)
+    assert figures[1][0]["hd2_dbc"] == pytest.approx(targets[1][0]["hd2_dbc"], abs=0.01)
+    assert runs <= len(model.TONES) * model.HARMONIC_EVALUATIONS
+
+
+def test_harmonic_fit_out_of_reach(monkeypatch):
+    # HD3 that stays level from 1 to 5 MHz needs a limit that expands
+    monkeypatch.setattr(model, "tone_harmonics", fake_harmonics)
+    targets = fake_targets(k2=0.025, k3=-0.022, ctail=0.14e-12, a3=0.15)
+    for target in targets:
+        target[0]["hd3_dbc"] = -80.0
+    start = {"k2": 0.02, "k3": -0.03, "ctail": 0.3e-12, "a3": 0.0}
+    with pytest.raises(model.FitError, match="residual"):
+        model.fit_harmonics(None, {}, targets, start)
+
+
+def test_harmonic_fit_run_limit(monkeypatch):
+    monkeypatch.setattr(model, "tone_harmonics", fake_harmonics)
+    monkeypatch.setattr(model, "HARMONIC_EVALUATIONS", 3)
+    targets = fake_targets(k2=0.025, k3=-0.022, ctail=0.14e-12, a3=0.15)
+    start = {"k2": 0.02, "k3": -0.03, "ctail": 0.3e-12, "a3": 0.0}
+    with pytest.raises(model.FitError, match="within 3 evaluations"):
+        model.fit_harmonics(None, {}, targets, start)
 
 
 # inputs that give no figure

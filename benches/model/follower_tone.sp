@@ -4,7 +4,7 @@ runab follower model, tone through the 2 kOhm source
 .include @netlist@
 
 .model follower runab_follower gm1=@gm1@ imax=@imax@ r1=@r1@ c1=@c1@ f2=@f2@
-+ vmin=@vmin@ vmax=@vmax@ vsoft=@vsoft@ vcm0=@vcm0@ k2=@k2@ k3=@k3@
++ vmin=@vmin@ vmax=@vmax@ vsoft=@vsoft@ vcm0=@vcm0@ k2=@k2@ k3=@k3@ ctail=@ctail@ a3=@a3@
 
 * supplies of the pad stage
 Vdd vdd 0 {vdd}
