@@ -70,7 +70,7 @@ datasheet: build layout
 	signoff sim signoff/runab.toml thd loop function --corner $(ALL_CORNERS) --samples 0 -j $(CORES) --out $(DATASHEET)/corners
 	signoff sim datasheet/runab_datasheet.toml noise --corner $(ALL_CORNERS) -j $(CORES) --out $(DATASHEET)/noise
 	signoff sim datasheet/runab_datasheet.toml thd_mux thd_buffer --corner ss_hot -j $(CORES) --out $(DATASHEET)/split
-	signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg --corner tt,ss_hot --at frequency=5meg -j $(CORES) --out $(DATASHEET)/buffer-5meg
+	signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg --corner $(ALL_CORNERS) --at frequency=5meg -j $(CORES) --out $(DATASHEET)/buffer-5meg
 	signoff sim signoff/runab.toml model --corner tt,ss_hot -j $(CORES) --out $(DATASHEET)/model
 	PYTHONPATH=. $(PYTHON) datasheet/plots.py --corners $(DATASHEET)/corners/spec --model $(DATASHEET)/model/spec/model/ss_hot
 

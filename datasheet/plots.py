@@ -78,41 +78,43 @@ def thd_plot(runs):
     return save(figure, "runab_thd.png")
 
 
+def harmonic_bars(axis, spectra, periods, title):
+    harmonics = np.arange(2, 10)
+    width = 0.38
+    for (levels, colour, label), offset in zip(spectra, (-width / 2, width / 2)):
+        axis.bar(harmonics + offset, levels[periods * harmonics] + 160, width, bottom=-160,
+                 color=colour, label=label)
+    axis.set_xticks(harmonics)
+    axis.set_ylabel("level (dBc)")
+    axis.set_ylim(-160, -40)
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.set_title(title, fontsize=10)
+
+
 def spectrum_plot(model_run):
     path = model_run / "model.npz"
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file, run the model bench first")
     data = np.load(path)
-    for name in ("tone_opamp_dbc", "tone_model_dbc", "record_dbc", "record_bin_hz"):
+    for name in ("tone_opamp_dbc", "tone_model_dbc", "upper_opamp_dbc", "record_dbc"):
         if name not in data.files:
             raise MeasurementError(f"{path}: no array {name}")
     corner = json.loads((model_run / "model.json").read_text())["corner"]
 
-    figure, (tone_axis, record_axis) = plt.subplots(2, 1, figsize=(6, 5.4))
+    # harmonic k of the 1 MHz tone sits in bin 8k, of the 5 MHz tone in bin 16k, of the record in bin 64k
+    figure, (low_axis, high_axis) = plt.subplots(2, 1, figsize=(6, 5.4))
+    harmonic_bars(low_axis, [(data["tone_opamp_dbc"], "#303030", "transistors, extracted core"),
+                             (data["tone_model_dbc"], "#d03030", "fitted model")], 8,
+                  f"follower at {corner}, 1 Vpp centred at 0.9 V, 1 MHz")
+    low_axis.set_xlabel("harmonic of 1 MHz")
 
-    # 1 MHz tone, eight periods: harmonic k sits in bin 8k
-    harmonics = np.arange(2, 10)
-    width = 0.38
-    for offset, name, colour, label in ((-width / 2, "tone_opamp_dbc", "#303030", "transistors, extracted core"),
-                                        (width / 2, "tone_model_dbc", "#d03030", "fitted model")):
-        levels = data[name][8 * harmonics]
-        tone_axis.bar(harmonics + offset, levels + 160, width, bottom=-160, color=colour, label=label)
-    tone_axis.set_xticks(harmonics)
-    tone_axis.set_xlabel("harmonic of 1 MHz")
-    tone_axis.set_ylabel("level (dBc)")
-    tone_axis.set_ylim(-160, -40)
-    tone_axis.legend(fontsize=8)
-    tone_axis.set_title(f"follower alone at {corner}, 1 Vpp centred at 0.9 V", fontsize=10)
-
-    frequency = np.arange(data["record_dbc"].size) * float(data["record_bin_hz"])
-    record_axis.plot(frequency[1:] / 1e6, np.maximum(data["record_dbc"][1:], -200), color="#3060d0", linewidth=0.8)
-    record_axis.axhline(-66, color="#909090", linewidth=0.8, linestyle="--")
-    record_axis.set_xlabel("frequency (MHz)")
-    record_axis.set_ylabel("level (dBc)")
-    record_axis.set_ylim(-200, 5)
-    record_axis.set_title("fitted model, 5 MHz tone, 64 periods", fontsize=10)
-    for axis in (tone_axis, record_axis):
-        axis.grid(True, linewidth=0.3)
+    record = data["record_dbc"]
+    high_axis.axhline(-66, color="#909090", linewidth=0.8, linestyle="--")
+    harmonic_bars(high_axis, [(data["upper_opamp_dbc"], "#303030", "transistors, 16 periods"),
+                              (np.asarray(record)[::4], "#3060d0", "fitted model, 64-period record")], 16,
+                  f"follower at {corner}, 5 MHz")
+    high_axis.set_xlabel("harmonic of 5 MHz")
     return save(figure, "runab_model_spectrum.png")
 
 

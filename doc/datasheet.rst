@@ -170,10 +170,10 @@ runs of the extracted core at the same corner (source: model). The disabled rows
      - 0.37
    * - model SFDR, 1 Vpp at 5 MHz (dB, stretch)
      - 66
-     - 55.2
-     - 53.6
-     - 51.5
-     - 59.5
+     - 53.4
+     - 52.7
+     - 51.0
+     - 55.7
 
 The input offset sigma over 30 fixed-seed mismatch samples at tt is 1.05 mV against a
 limit of 3 mV, and the worst settled pad error over 30 samples of the whole port at tt is
@@ -349,14 +349,18 @@ Model
 
 The follower model (``model/runab_follower.va``, compiled with OpenVAF) is a tanh-limited
 transconductor into the first pole, a second pole and a smooth clamp between the fitted output
-limits. The transconductance moves with the input common mode by a second-order and a
-third-order coefficient, because the follower's HD2 comes from the pair's gm following the
-common mode, which the loop does not suppress. The model bench (``python3 -m runab.model``)
-runs the extracted op amp with its bias, pad stage and load at the corner that it is given,
-fits the poles and DC gain from the loop gain, the current limit from a 0.3 to 1.5 V step, the
-output limits from a DC sweep and the two coefficients from a 1 MHz tone, then simulates the
-fitted model. The figures come from ``signoff run signoff/runab.toml`` (source: model against
-extracted core).
+limits. Three terms give it the distortion of the transistors. The tail current moves with
+the input common mode by a second-order and a third-order coefficient, which the loop does not
+suppress. A tail node follows the common mode and its capacitance takes C·dV/dt from the
+pair's current, which gives an HD2 that grows about as the square of the frequency. A cubic
+term in the limit sets its shape between that of a pair in weak inversion and a square-law
+pair.
+
+The model bench (``python3 -m runab.model``) runs the extracted op amp with its bias, pad stage
+and load at the corner that it is given. It fits the poles and DC gain from the loop gain, the
+current limit from a 0.3 to 1.5 V step, the output limits from a DC sweep, and the four
+distortion terms from a 1 MHz and a 5 MHz tone, then simulates the fitted model. The figures
+come from ``signoff run signoff/runab.toml`` (source: model against extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -365,48 +369,51 @@ extracted core).
      - UGF, transistors (MHz)
      - UGF, model (MHz)
      - Slew rate, transistors (V/us)
-     - HD2, HD3 at 1 MHz, transistors (dBc)
-     - HD2, HD3 at 1 MHz, model (dBc)
+     - HD2, HD3 at 1 MHz (dBc)
+     - HD2, HD3 at 5 MHz (dBc)
+     - SFDR, model record at 5 MHz (dB)
    * - tt
      - 40.3
      - 40.1
      - 37.3
      - -75.8, -91.7
-     - -75.8, -91.7
+     - -53.3, -60.2
+     - 53.4
    * - ss_cold
      - 44.9
      - 43.0
      - 34.0
      - -75.9, -93.0
-     - -75.9, -93.0
+     - -52.7, -59.0
+     - 52.7
    * - ss_hot
      - 33.0
      - 32.7
      - 33.7
      - -74.0, -87.6
-     - -74.0, -87.6
+     - -51.0, -56.3
+     - 51.0
    * - ff_cold
      - 49.9
      - 49.7
      - 41.7
      - -76.5, -95.0
-     - -76.5, -95.0
+     - -55.7, -65.0
+     - 55.7
 
-The harmonics at 1 MHz agree by construction, since the fit sets them. Against the whole
-port's thd bench at ss_hot (HD2 -73.1 dBc, HD3 -80.1 dBc) the model of the buffer alone gives
-HD2 1 dB low and HD3 7.5 dB low, the part that the mux adds.
+The harmonics at 1 and 5 MHz are those of the transistors and of the model alike, within
+0.01 dB, since the fit sets them there. Between the two tones the model's HD2 is 0.6 to 2.1 dB
+below the transistors' and its HD3 within 0.2 dB (design notes, Follower model). Against the
+whole port's thd bench at ss_hot (HD2 -73.1 dBc, HD3 -80.1 dBc) the model of the buffer alone
+gives HD2 1 dB low and HD3 7.5 dB low, the part that the mux adds.
 
-The 5 MHz record of the model gives an SFDR of 51.5 to 59.5 dB, below the stretch row's 66 dB,
-and its largest spur is HD3 at 15 MHz, from the tanh of the transconductor. The transistor
-buffer alone at 5 MHz gives HD2 of -53.3 dBc and HD3 of -60.2 dBc at tt, and -51.0 and
--56.3 dBc at ss_hot (``signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg --corner
-tt,ss_hot --at frequency=5meg``, extracted core). The circuit therefore misses 66 dB at 5 MHz
-by about 13 dB. The model's SFDR lies within 2 dB of the transistors' at tt and ss_hot, but
-it is set by the other harmonic. In the model's record HD2 is -61.7 dBc at tt and -60.0 dBc
-at ss_hot, 8 to 9 dB below the transistors', and HD3 is -55.2 and -51.5 dBc, about 5 dB
-above them. The transistors' HD2 grows faster with frequency than the model's, which takes
-its only second-order term from the input common mode, so the model is optimistic for HD2
-above a few MHz and pessimistic for HD3.
+The model's 64-period record at 5 MHz has its largest spur at HD2 (10 MHz) at every corner, and
+its SFDR lies 10 to 15 dB below the stretch row's 66 dB. The transistor buffer alone at 5 MHz
+gives the same HD2 and HD3 (``signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg
+--corner tt,ss_cold,ss_hot,ff_cold --at frequency=5meg``, extracted core), so the circuit misses
+66 dB at 5 MHz by the same margin. The HD2 at 5 MHz comes from the tail node of the input pair,
+and a higher SFDR would take a unity-gain frequency about four times higher or much less
+capacitance on that node.
 
 Decoder logic
 -------------

@@ -248,20 +248,39 @@ Fit kept running near its solution
    It now stops on a parameter tolerance of 1e-4 and after 30 runs at most, and fails if HD2
    and HD3 are not within 0.5 dB of the transistors'.
 
-Distortion at 5 MHz
-   The model reproduces HD2 and HD3 at 1 MHz by construction, but its 5 MHz record differs from
-   the transistors (buffer alone, ``signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg
-   --corner tt,ss_hot --at frequency=5meg``, extracted core). At tt the model gives HD2 of
-   -61.7 dBc and HD3 of -55.2 dBc against -53.3 and -60.2 dBc, and at ss_hot -60.0 and
-   -51.5 dBc against -51.0 and -56.3 dBc. The tanh of the transconductor makes HD3 grow as the
-   cube of the frequency, while the transistors' HD2 grows faster than the model's single
-   common-mode term allows. A second-order term that grows with frequency would need a
-   transistor tone at a second frequency at every corner, which the bench does not run. The
-   stretch row sfdr_model (66 dB) is missed with 51.5 dB at ss_hot, and the transistors miss
-   it as well (51.0 dB at ss_hot). Reaching it would take about 13 dB less HD2 at 5 MHz, that
-   is a unity-gain frequency about four times higher or a pair whose gm moves four times less
-   with the common mode. The second pole near 100 MHz rules out the first within the supply
-   current, so the row stays listed as missed.
+HD2 of the first model did not grow with frequency
+   The first model took its only second-order term from the tail current against the common
+   mode, fitted at 1 MHz alone. Its 5 MHz record gave HD2 of -61.7 dBc and HD3 of -55.2 dBc at
+   tt against -53.3 and -60.2 dBc on the transistor buffer (``signoff sim
+   datasheet/runab_datasheet.toml thd_buffer_5meg --corner tt,ss_hot --at frequency=5meg``,
+   extracted core), and -60.0 and -51.5 dBc against -51.0 and -56.3 dBc at ss_hot. It was
+   optimistic for HD2 by 8 to 9 dB and reached its SFDR through HD3, the wrong harmonic.
+
+   Tones at 2, 3 and 4 MHz on the extracted op amp at tt, made once with the model bench's own
+   deck outside CI, showed HD2 growing about as f^1.6 (-75.8, -66.0, -60.3, -56.5 and
+   -53.3 dBc from 1 to 5 MHz) and HD3 passing through a null near 2 MHz. A capacitor added
+   from the pair's tail node to vdd moved HD2 at 5 MHz linearly, from -62.8 dBc at -0.25 pF to
+   -48.0 dBc at +0.3 pF, and HD3 by 1 dB at most, so the tail node is the source. Its
+   capacitance takes C·dV/dt from the pair as the common mode moves. The tanh of the model
+   also made HD3 about 1.8 times too strong, because the pair works in moderate inversion.
+
+   The model now has a tail node with its capacitance and a cubic term in the limit, and the
+   bench fits the four distortion terms to a 1 MHz and a 5 MHz transistor tone. HD2 and HD3
+   then agree within 0.01 dB at both tones and every corner. Between them the model's HD2 is
+   0.6 to 2.1 dB low (2, 3 and 4 MHz, the same deck on the fitted model of each corner, once,
+   outside CI), because the transistors' two HD2 terms are about 45 deg apart from the model's
+   and partly cancel. For the same reason the fitted tail capacitance, 0.14 to 0.15 pF, is
+   about half of the one that the slew asymmetry gives. The stretch row sfdr_model (66 dB) is
+   missed with 51.0 dB at ss_hot, and the transistors miss it by the same margin. Reaching it
+   would take about 15 dB less HD2 at 5 MHz, that is a unity-gain frequency about four times
+   higher or much less capacitance on the tail node. The second pole near 100 MHz rules out
+   the first within the supply current, so the row stays listed as missed.
+
+Model test stalled with the tail term
+   The first form of the tail term multiplied ``ddt`` of the common mode inside the limit, and
+   OpenVAF turned that derivative into an extra unknown of the order of 1e9 V/s. The model's
+   test deck then stalled just after its step edge. The tail is now a node of its own that
+   follows the common mode through 1/(2·gm1), so ``ddt`` appears only in a linear branch.
 
 The compensation fault moves the fitted model
    With ``tests/faults/compensation_cap_narrow.patch`` applied to a copy (Cc of 0.43 pF), the
@@ -269,8 +288,8 @@ The compensation fault moves the fitted model
    unity-gain frequency of 63.1 MHz against 40.1 MHz, a second pole of 30.6 MHz against
    107 MHz, and a model phase margin of 25.9 deg against 69.5 deg. The model still tracks the
    transistors (0.68 % apart), so the fault is caught by the phase margin row of the port, as
-   its fault entry says. The faulty loop also gives the model an SFDR of 69.4 dB at 5 MHz,
-   above the stretch row, because the narrow Cc raises the loop gain at 10 MHz.
+   its fault entry says. The faulty loop also raises the model's SFDR at 5 MHz to 63.3 dB,
+   because the narrow Cc raises the loop gain at 10 MHz.
 
 Decoder logic and its flow
 --------------------------

@@ -36,7 +36,7 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 | function, every one of 30 mismatch samples (project row) | at most 10 mV | 4.25 mV | tt, sample 18 | signoff/runab.toml | extracted core |
 | THD, stretch | at most -70 dBc | -72.3 dBc | ss_hot | signoff/runab.toml | extracted core |
 | model unity-gain frequency against the transistors | at most 15 % | 4.24 % | ss_cold | signoff/runab.toml | model against extracted core |
-| model SFDR, 1 Vpp at 5 MHz, stretch | at least 66 dB | 51.5 dB, missed | ss_hot | signoff/runab.toml | model |
+| model SFDR, 1 Vpp at 5 MHz, stretch | at least 66 dB | 51.0 dB, missed | ss_hot | signoff/runab.toml | model |
 | decoder RTL, self-checking bench | 0 failures | 0 of 128 checks | Icarus | signoff/runab.toml | RTL |
 | decoder RTL, unknown outputs while disabled | 0 | 0 | Icarus | signoff/runab.toml | RTL |
 | decoder flow, worst setup slack, slow and fast with 5 % derate | at least 0 ns | 3.03 ns | slow | signoff/runab.toml | routed block |
