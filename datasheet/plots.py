@@ -10,8 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from runab import MeasurementError, loopgain, rawfile
-from runab.measure import LOOP_VECTORS
+from runab import MeasurementError, loopgain
+from runab.measure import read_loop
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
@@ -23,14 +23,11 @@ def loop_plot(runs):
     figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for corner in CORNERS:
         folder = runs / "loop" / corner
-        voltage_run = rawfile.read(folder / "loop_v.raw", LOOP_VECTORS, "AC Analysis")
-        current_run = rawfile.read(folder / "loop_i.raw", LOOP_VECTORS, "AC Analysis")
-        gain = loopgain.loop_gain(*(voltage_run.vectors[name] for name in LOOP_VECTORS),
-                                  *(current_run.vectors[name] for name in LOOP_VECTORS))
-        figures = loopgain.margins(voltage_run.axis, gain)
+        frequency, gain = read_loop(folder / "loop_v.raw", folder / "loop_i.raw")
+        figures = loopgain.margins(frequency, gain)
         label = f"{corner}: {figures['ugf_hz'] / 1e6:.1f} MHz, {figures['phase_margin_deg']:.1f} deg"
-        magnitude_axis.semilogx(voltage_run.axis, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
-        phase_axis.semilogx(voltage_run.axis, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+        magnitude_axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
+        phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
 
     magnitude_axis.axhline(0, color="#909090", linewidth=0.8)
     phase_axis.axhline(-180 + 55, color="#909090", linewidth=0.8, linestyle="--")

@@ -16,22 +16,28 @@ def measure_thd(arguments):
     return figures, []
 
 
-def measure_loop(arguments):
-    voltage_run = rawfile.read(arguments.raw_v, LOOP_VECTORS, "AC Analysis")
-    current_run = rawfile.read(arguments.raw_i, LOOP_VECTORS, "AC Analysis")
+def read_loop(raw_v, raw_i):
+    """Frequency and loop gain T from the voltage and current injection runs."""
+    voltage_run = rawfile.read(raw_v, LOOP_VECTORS, "AC Analysis")
+    current_run = rawfile.read(raw_i, LOOP_VECTORS, "AC Analysis")
     if (voltage_run.axis.shape != current_run.axis.shape
             or not np.allclose(voltage_run.axis, current_run.axis, rtol=1e-9, atol=0)):
         raise MeasurementError(f"frequencies differ between {voltage_run.path} and {current_run.path}")
 
     gain = loopgain.loop_gain(*(voltage_run.vectors[name] for name in LOOP_VECTORS),
                               *(current_run.vectors[name] for name in LOOP_VECTORS))
-    figures = loopgain.margins(voltage_run.axis, gain)
+    return voltage_run.axis, gain
+
+
+def measure_loop(arguments):
+    frequency, gain = read_loop(arguments.raw_v, arguments.raw_i)
+    figures = loopgain.margins(frequency, gain)
 
     notes = []
     if figures["gain_margin_db"] is None:
         del figures["gain_margin_db"]
         notes.append(f"# no gain margin: the phase of T stays above -180 deg "
-                     f"up to {voltage_run.axis[-1]:.4g} Hz")
+                     f"up to {frequency[-1]:.4g} Hz")
     return figures, notes
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from runab import MeasurementError, loopgain, rawfile, spectrum
-from runab.measure import LOOP_VECTORS
+from runab.measure import read_loop
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -121,15 +121,7 @@ class Bench:
 # measurements
 
 def loop_response(bench, template, values):
-    voltage_raw, current_raw = bench.run(template, values, [f"{template}_v.raw", f"{template}_i.raw"])
-    voltage_run = rawfile.read(voltage_raw, LOOP_VECTORS, "AC Analysis")
-    current_run = rawfile.read(current_raw, LOOP_VECTORS, "AC Analysis")
-    if (voltage_run.axis.shape != current_run.axis.shape
-            or not np.allclose(voltage_run.axis, current_run.axis, rtol=1e-9, atol=0)):
-        raise MeasurementError(f"frequencies differ between {voltage_raw.name} and {current_raw.name}")
-    gain = loopgain.loop_gain(*(voltage_run.vectors[name] for name in LOOP_VECTORS),
-                              *(current_run.vectors[name] for name in LOOP_VECTORS))
-    return voltage_run.axis, gain
+    return read_loop(*bench.run(template, values, [f"{template}_v.raw", f"{template}_i.raw"]))
 
 
 def slew_rates(time, output):
@@ -449,7 +441,7 @@ def measure(folder, header, netlist):
 
 def levels(record, periods, highest):
     """Every bin up to harmonic `highest` in dB against the fundamental."""
-    bins = np.abs(np.fft.rfft(record - np.mean(record)))[:periods * highest + 1]
+    bins = spectrum.bin_amplitudes(record, periods, highest)
     return 20 * np.log10(np.maximum(bins / bins[periods], 1e-15))
 
 

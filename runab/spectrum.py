@@ -57,12 +57,15 @@ def coherent_record(time, signal, f0, settle, periods, harmonics):
     return CubicSpline(time, signal)(grid)
 
 
+def bin_amplitudes(record, periods, harmonics):
+    """Peak amplitudes of every bin from DC up to harmonic `harmonics` of a coherent record."""
+    record = record - np.mean(record)
+    return 2.0 * np.abs(np.fft.rfft(record))[:int(periods) * harmonics + 1] / record.size
+
+
 def harmonic_amplitudes(record, periods, harmonics):
     """Peak amplitudes of the fundamental and harmonics 2 to `harmonics` of a coherent record."""
-    record = record - np.mean(record)
-    spectrum = np.fft.rfft(record)
-    bins = int(periods) * np.arange(1, harmonics + 1)
-    return 2.0 * np.abs(spectrum[bins]) / record.size
+    return bin_amplitudes(record, periods, harmonics)[int(periods) * np.arange(1, harmonics + 1)]
 
 
 def check_fundamental(record, fundamental, f0):
@@ -98,8 +101,7 @@ def sfdr(time, signal, f0=5e6, settle=2e-6, periods=64, harmonics=9):
     except the fundamental's bin.
     """
     record = coherent_record(time, signal, f0, settle, periods, harmonics)
-    record = record - np.mean(record)
-    amplitudes = 2.0 * np.abs(np.fft.rfft(record))[:int(periods) * harmonics + 1] / record.size
+    amplitudes = bin_amplitudes(record, periods, harmonics)
     fundamental = amplitudes[int(periods)]
     check_fundamental(record, fundamental, f0)
 
