@@ -314,6 +314,19 @@ Ports on opposite edges
    runs about 200 um across the core. The slack is not affected. A block for integration
    would pin its ports to the edge that faces the switches.
 
+Measures do not run on a noise analysis
+   The first noise bench took its densities with ``meas noise``, which ngspice refuses (measure
+   is limited to tran, dc, sp and ac), and a ``save`` line left the noise analysis with no data
+   at all. The bench now saves nothing and reads the densities at fixed points of its sweep
+   (points 20 and 80 of 20 a decade from 100 Hz are 1 kHz and 1 MHz), and prints those two
+   frequencies so that a changed sweep shows.
+
+A missed stretch row cannot stand under its own key
+   ``signoff run`` fails a pending row under which nothing fails, and a missed stretch row
+   fails nothing, so ``runab:spec:sfdr_model`` was refused in the first whole run. The row is
+   kept in ``signoff/pending`` under the project's own key ``stretch:sfdr_model``, with its
+   best figure.
+
 Budget check at the extremes
 ----------------------------
 
