@@ -15,17 +15,15 @@ XM2_4 first inp tail vdd sg13_hv_pmos w=46.75u l=0.8u ng=5
 
 * mirror load
 * gm/id 12 at 40 uA and 1 um: vgs 0.73 V, so m5 keeps its gain with the output at 0.3 V;
-* single fingers, interdigitated in the layout
-XM3_1 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM3_2 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM3_3 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM3_4 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM3_5 mirror mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM4_1 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM4_2 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM4_3 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM4_4 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
-XM4_5 first mirror vss vss sg13_hv_nmos w=8.6u l=1u
+* four two-finger units a side, so that the layout can place them in a common-centroid row
+XM3_1 mirror mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
+XM3_2 mirror mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
+XM3_3 mirror mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
+XM3_4 mirror mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
+XM4_1 first mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
+XM4_2 first mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
+XM4_3 first mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
+XM4_4 first mirror vss vss sg13_hv_nmos w=10.75u l=1u ng=2
 
 * second stage
 * 15 units of m4 for 600 uA at the density of m4

@@ -1,137 +1,15 @@
-import json
-import math
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
-PCELL_SCRIPT = Path(__file__).resolve().parent / "pcell.py"
-OUT = ROOT / "build" / "gds" / "runab_opamp.gds"
-PCELLS = ROOT / "build" / "gds" / "pcells"
-
-POLY, CONT = (5, 0), (6, 0)
-NWELL, TGO = (31, 0), (44, 0)
-M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-VIA1, VIA2, VIA3, VIA4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
-METALS = [M1, M2, M3, M4, M5, TM1]
-CUTS = [VIA1, VIA2, VIA3, VIA4, TV1]
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
-
-GRID = 0.005
-SD = 0.38  # gate to gate across a contact row, as the kit's transistors draw it
-PAD = (0.155, 0.25, 0.25, 0.25, 0.5, 1.0)  # half pads, Metal1 up to TopMetal1
-
-library = gdstk.Library("runab_opamp")
-top = gdstk.Cell("runab_opamp")
-library.add(top)
-made = {}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def label(layer, text, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
-def pcell(name, kind, **params):
-    if name in made:
-        return made[name]
-    PCELLS.mkdir(parents=True, exist_ok=True)
-    path = PCELLS / f"{name}.gds"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
-    subprocess.run(["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"kind={kind}", "-rd", f"name={name}",
-                    "-rd", f"params={json.dumps(params)}", "-rd", f"out={path}"], env=env, check=True)
-    cell = gdstk.read_gds(str(path)).cells[0]
-    library.add(cell)
-    made[name] = cell
-    return cell
-
-
-def place(cell, x, y, rotation=0):
-    top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
-
-
-# vias and stacks
-
-def cuts(layer, x, y, rows=1):
-    size = 0.42 if layer == TV1 else 0.19
-    for row in range(rows):
-        cy = y + (row - (rows - 1) / 2) * 0.41
-        rect(layer, x - size / 2, cy - size / 2, x + size / 2, cy + size / 2)
-
-
-def stack(x, y, low, high):
-    for level in range(low, high):
-        cuts(CUTS[level], x, y)
-    for level in range(low, high + 1):
-        rect(METALS[level], x - PAD[level], y - PAD[level], x + PAD[level], y + PAD[level])
-
-
-# transistor rows
-
-def strips(x, length, fingers):
-    return [x + 0.15 + k * (length + SD) for k in range(fingers + 1)]
-
-
-def gate_contacts(x, length, fingers, edge, side):
-    # side -1 puts the poly bar below the channel, +1 above
-    first, last = x + 0.34, x + 0.34 + (fingers - 1) * (length + SD) + length
-    near, far = edge + side * 0.14, edge + side * 0.60
-    rect(POLY, first, min(near, far), last, max(near, far))
-    middle = edge + side * 0.37
-    for k in range(fingers):
-        cx = x + 0.34 + k * (length + SD) + length / 2
-        rect(CONT, cx - 0.08, middle - 0.08, cx + 0.08, middle + 0.08)
-    return first, last, middle
-
-
-def to_rail(xs, y_from, y_to):
-    for sx in xs:
-        rect(M1, sx - 0.1, min(y_from, y_to), sx + 0.1, max(y_from, y_to))
-
-
-def strip_vias(xs, y):
-    for sx in xs:
-        rect(M1, sx - 0.155, y - 0.35, sx + 0.155, y + 0.35)
-        cuts(VIA1, sx, y, rows=2)
-
-
-def bus(layer, x0, x1, y, height=1.2):
-    rect(layer, x0, y - height / 2, x1, y + height / 2)
-
-
-def row_width(length, fingers):
-    return fingers * (length + SD) + 0.3
-
-
-# rails
-
-def rail(tap, x0, x1, y):
-    length = x1 - x0
-    cell = pcell(f"{tap}_{round(length * 1000)}", tap, w="1u", l=f"{length:.3f}u")
-    place(cell, x1, y - 0.5, rotation=math.pi / 2)
-    rect(M1, x0 - 0.5, y - 1.0, x1 + 0.5, y + 1.0)
-    rect(M2, x0 - 0.5, y - 1.0, x1 + 0.5, y + 1.0)
-    count = int((length + 0.5) / 0.48)
-    for row in (-0.4, 0.4):
-        for k in range(count):
-            cuts(VIA1, x0 - 0.25 + 0.24 + k * 0.48, y + row)
+import draw
+from draw import (M1, M2, M3, M4, M5, NWELL, POLY, TGO, TM1, VIA1, bus, cuts, gate_contacts, label, pcell, place,
+                  rail, rect, row_width, stack, strip_vias, strips, to_rail)
 
 
 def build():
     pair = pcell("pair", "pmosHV", w="46.75u", l="0.8u", ng="5")
     m7 = pcell("m7", "pmosHV", w="113.4u", l="2u", ng="12")
     m6 = pcell("m6", "pmosHV", w="283.5u", l="2u", ng="30")
-    mirror = pcell("mirror", "nmosHV", w="8.6u", l="1u", ng="1")
+    mirror = pcell("mirror", "nmosHV", w="10.75u", l="1u", ng="2")
     m5a = pcell("m5a", "nmosHV", w="326.8u", l="1u", ng="38")
     m5b = pcell("m5b", "nmosHV", w="318.2u", l="1u", ng="37")
     mpd = pcell("mpd", "nmosHV", w="1u", l="0.45u", ng="1")
@@ -239,24 +117,26 @@ def build():
     cuts(VIA1, 43.0, 52.8)
     label(M2, "pbias", 40.0, 52.8)
 
-    # mirror load, interdigitated between dummies
-    mirror_x = centre - (12 * 2.48 - 0.8) / 2
-    mirror_bus, first_bus = nmos_b + 2.4, nmos_b + 6.2
-    for column, unit in enumerate("DABABABABABD"):
-        x = mirror_x + 2.48 * column
+    # mirror load, common centroid between dummies
+    pitch, height = 3.86, 5.375
+    mirror_x = centre - (9 * pitch + row_width(1, 2)) / 2
+    mirror_bus, first_bus = nmos_b + 1.5, nmos_b + 3.9
+    for column, unit in enumerate("DABBAABBAD"):
+        x = mirror_x + pitch * column
         place(mirror, x, nmos_b)
-        sx = strips(x, 1, 1)
-        first, last, middle = gate_contacts(x, 1, 1, nmos_b, -1)
-        to_rail(sx[:1], nmos_b + 8.5, vss_high - 0.9)
+        sx = strips(x, 1, 2)
+        first, last, middle = gate_contacts(x, 1, 2, nmos_b, -1)
+        to_rail(sx[0::2], nmos_b + height - 0.1, vss_high - 0.9)
         if unit == "D":
             rect(M1, sx[0] - 0.08, middle - 0.13, last, middle + 0.13)
             rect(M1, sx[0] - 0.08, middle - 0.13, sx[0] + 0.08, nmos_b + 0.1)
-            to_rail(sx[1:], nmos_b + 8.5, vss_high - 0.9)
+            to_rail(sx[1:2], nmos_b + height - 0.1, vss_high - 0.9)
         else:
-            strip_vias(sx[1:], mirror_bus if unit == "A" else first_bus)
-    bus(M2, mirror_x, mirror_x + 12 * 2.48 - 0.8, mirror_bus)
-    bus(M2, mirror_x, mirror_x + 12 * 2.48 - 0.8, first_bus)
-    rect(M1, mirror_x + 2.48 + 0.34, 12.1, mirror_x + 2.48 * 10 + 1.34, nmos_b - 0.24)
+            strip_vias(sx[1:2], mirror_bus if unit == "A" else first_bus)
+    end = mirror_x + 9 * pitch + row_width(1, 2)
+    bus(M2, mirror_x, end, mirror_bus)
+    bus(M2, mirror_x, end, first_bus)
+    rect(M1, mirror_x + pitch + 0.34, 12.1, mirror_x + 8 * pitch + 0.34 + 1.38 + 1.0, nmos_b - 0.24)
 
     # second stage m5, 38 + 37 fingers in two rows around a shared gate bar
     place(m5a, right, nmos_a)
@@ -327,15 +207,13 @@ def build():
     rect(NWELL, -2.0, 25.0, 117.5, 66.2)
     tgo = gdstk.boolean(gdstk.rectangle((-2.5, -0.5), (117.8, 66.7)),
                         gdstk.rectangle((rz_x - 1.2, 2.6), (rz_x + 3.2, 13.6)), "not", layer=TGO[0], datatype=TGO[1])
-    top.add(*tgo)
+    draw.top.add(*tgo)
 
 
 def main():
+    draw.begin("runab_opamp")
     build()
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"runab_opamp: {x1 - x0:.1f} x {y1 - y0:.1f} um, {OUT.relative_to(ROOT)}", file=sys.stderr)
+    draw.write()
 
 
 if __name__ == "__main__":

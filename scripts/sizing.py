@@ -23,6 +23,7 @@ PHASE_MARGIN = 65.0
 FINGER_MAX = 10.0
 PAIR_UNITS = 4
 PAIR_FINGERS = 5
+MIRROR_UNITS = 4
 
 # found on the loop bench at tt and ff_cold: cap_cmim 36 x 36 um with rppd 2 x 8 um gives
 # 69.7 deg at 39.5 MHz (tt) and 64.2 deg at 50.6 MHz (ff_cold); values at typical passives
@@ -127,13 +128,13 @@ def check_cells(expected):
 
 
 def main():
-    # pair in four units a side for the common-centroid array, mirror in single fingers to interdigitate
+    # pair and mirror in four units a side for their common-centroid rows
     target = Device("M1, M2", "pmos", 0.8, TAIL / 2, gm_id=14)
     finger = round(target.width / (PAIR_UNITS * PAIR_FINGERS) / 0.05) * 0.05
     pair_unit = Device("M1 unit", "pmos", 0.8, TAIL / 2 / PAIR_UNITS, width=PAIR_FINGERS * finger)
     pair = Device("M1, M2", "pmos", 0.8, TAIL / 2, width=PAIR_UNITS * pair_unit.width)
     load_unit = Device("M3, M4", "nmos", 1.0, TAIL / 2, gm_id=12)
-    load_finger = Device("M3 finger", "nmos", 1.0, TAIL / 2 / load_unit.ng, width=load_unit.width / load_unit.ng)
+    load_cell = Device("M3 unit", "nmos", 1.0, TAIL / 2 / MIRROR_UNITS, width=load_unit.width / MIRROR_UNITS)
 
     # systematic offset: I5/I4 = (W/L)5/(W/L)4 at equal L, so M5 copies M4's density
     ratio = SECOND / (TAIL / 2)
@@ -157,7 +158,7 @@ def main():
     print("device    type  L/um   I/uA   gm/ID  ID/W(uA/um)  W/um    WL/um2  units x (ng x w/ng)      VGS/V  gm/uS   gds/uS")
     table = [
         (pair, f"{PAIR_UNITS} x ({PAIR_FINGERS} x {pair_unit.width / PAIR_FINGERS:.2f})"),
-        (load_unit, "{ng} x (1 x {finger:.2f})"),
+        (load_unit, f"{MIRROR_UNITS} x ({load_cell.ng} x {load_cell.width / load_cell.ng:.3f})"),
         (second, f"{ratio} x M4 unit"),
         (source_unit, "1 x ({ng} x {finger:.2f})"),
         (source, "30 x P unit"),
@@ -201,7 +202,7 @@ def main():
 
     expected = {
         "XM1": (pair_unit, PAIR_UNITS), "XM2": (pair_unit, PAIR_UNITS),
-        "XM3": (load_finger, load_unit.ng), "XM4": (load_finger, load_unit.ng),
+        "XM3": (load_cell, MIRROR_UNITS), "XM4": (load_cell, MIRROR_UNITS),
         "XM5": (load_unit, ratio), "XM6": (source_unit, 30), "XM7": (source_unit, 4),
         "XMP": (source_unit, 1), "XMD": (diode, 1), "XMN1": (diode, 1), "XMN2": (diode, 1),
     }
