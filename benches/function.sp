@@ -19,9 +19,9 @@ R2 src2 in2 2k
 R3 src3 in3 2k
 
 * disabled, enabled on in0, then in1, in2, in3, then disabled again
-Ven en 0 pwl(0 0 1u 0 1.003u {vdd} 21u {vdd} 21.003u 0)
-Vsel0 sel0 0 pwl(0 0 6u 0 6.003u {vdd} 11u {vdd} 11.003u 0 16u 0 16.003u {vdd})
-Vsel1 sel1 0 pwl(0 0 11u 0 11.003u {vdd})
+Ven en 0 pwl(0 0 1u 0 1.003u {vdd} 11u {vdd} 11.003u 0)
+Vsel0 sel0 0 pwl(0 0 3.5u 0 3.503u {vdd} 6u {vdd} 6.003u 0 8.5u 0 8.503u {vdd})
+Vsel1 sel1 0 pwl(0 0 6u 0 6.003u {vdd})
 
 Xdut in0 in1 in2 in3 sel1 sel0 en iref pad vdd vss runab
 
@@ -33,14 +33,14 @@ Vmid mid 0 1.5
 .control
 set num_threads=1
 save v(pad)
-tran 2n 25u 0 5n
+tran 2n 15u 0 5n
 
 * settled error over the last microsecond of each window
-meas tran pad0 avg v(pad) from=5u to=6u
-meas tran pad1 avg v(pad) from=10u to=11u
-meas tran pad2 avg v(pad) from=15u to=16u
-meas tran pad3 avg v(pad) from=20u to=21u
-meas tran pad_off avg v(pad) from=24.5u to=25u
+meas tran pad0 avg v(pad) from=2.5u to=3.5u
+meas tran pad1 avg v(pad) from=5u to=6u
+meas tran pad2 avg v(pad) from=7.5u to=8.5u
+meas tran pad3 avg v(pad) from=10u to=11u
+meas tran pad_off avg v(pad) from=14.5u to=15u
 let error0 = abs(pad0 - 0.3) * 1e3
 let error1 = abs(pad1 - 0.7) * 1e3
 let error2 = abs(pad2 - 1.1) * 1e3
@@ -63,9 +63,9 @@ echo "in3_error_mv = $&error3"
 echo "pad_disabled_v = $&pad_off"
 
 * enable from the disabled pad: peak and time to settle within 1 mV of in0
-meas tran enable_peak_v max v(pad) from=1u to=6u
+meas tran enable_peak_v max v(pad) from=1u to=3.5u
 let settle_error = abs(v(pad) - pad0)
-meas tran settled_at when settle_error=1m cross=last from=1u to=6u
+meas tran settled_at when settle_error=1m cross=last from=1u to=3.5u
 let enable_ns = (settled_at - 1u) * 1e9
 echo "enable_ns = $&enable_ns"
 
@@ -73,15 +73,15 @@ echo "enable_ns = $&enable_ns"
 let settle1 = abs(v(pad) - pad1)
 let settle2 = abs(v(pad) - pad2)
 let settle3 = abs(v(pad) - pad3)
-meas tran settled1_at when settle1=1m cross=last from=6u to=11u
-meas tran settled2_at when settle2=1m cross=last from=11u to=16u
-meas tran settled3_at when settle3=1m cross=last from=16u to=21u
-let select_ns = (settled1_at - 6u) * 1e9
-if (settled2_at - 11u) * 1e9 > select_ns
-  let select_ns = (settled2_at - 11u) * 1e9
+meas tran settled1_at when settle1=1m cross=last from=3.5u to=6u
+meas tran settled2_at when settle2=1m cross=last from=6u to=8.5u
+meas tran settled3_at when settle3=1m cross=last from=8.5u to=11u
+let select_ns = (settled1_at - 3.5u) * 1e9
+if (settled2_at - 6u) * 1e9 > select_ns
+  let select_ns = (settled2_at - 6u) * 1e9
 end
-if (settled3_at - 16u) * 1e9 > select_ns
-  let select_ns = (settled3_at - 16u) * 1e9
+if (settled3_at - 8.5u) * 1e9 > select_ns
+  let select_ns = (settled3_at - 8.5u) * 1e9
 end
 echo "select_settle_ns = $&select_ns"
 .endc
