@@ -6,9 +6,9 @@ CORES ?= $(shell nproc)
 BENCHES = thd loop offset isolation supply disabled function select logic model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing model typical layout logic flow datasheet check test signoff corners-once crossings clean
+.PHONY: all build tables sizing model typical layout pictures logic flow datasheet check test signoff corners-once crossings clean
 
-all: build typical
+all: build layout typical
 
 build: sizing model
 
@@ -28,19 +28,24 @@ build/model/runab_follower.osdi: model/runab_follower.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# whole port at the typical corner, with the results table
+# whole port at the typical corner, with the results table; the mismatch sweeps are left to check
 typical:
-	signoff sim signoff/runab.toml $(BENCHES) --corner tt -j $(CORES) --out build/typical
-	cat build/typical/spec/table.md
+	signoff sim signoff/runab.toml $(BENCHES) --corner tt --samples 0 -j $(CORES) --out build/typical
+	signoff sim signoff/runab.toml offset --corner tt -j $(CORES) --out build/typical/offset
+	cat build/typical/spec/table.md build/typical/offset/spec/table.md
 
-# op amp core layout and its picture
-layout: build/gds/runab_opamp.gds doc/figures/runab_opamp_layout.png
+# drawn leaves, one script each, and their pictures
+LEAVES = $(basename $(notdir $(wildcard layout/runab_*.py)))
 
-build/gds/runab_opamp.gds: layout/runab_opamp.py layout/pcell.py
-	$(PYTHON) layout/runab_opamp.py
+layout: $(LEAVES:%=build/gds/%.gds)
 
-doc/figures/runab_opamp_layout.png: build/gds/runab_opamp.gds layout/plot.py
-	$(PYTHON) layout/plot.py
+pictures: $(LEAVES:%=doc/figures/%_layout.png)
+
+build/gds/%.gds: layout/%.py layout/draw.py layout/pcell.py
+	$(PYTHON) $<
+
+doc/figures/%_layout.png: build/gds/%.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # decoder rtl against its truth table, with the reset test
 LOGIC_DIR ?= build/logic
@@ -59,8 +64,12 @@ check: build layout test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration side by side, each one's output kept together; the leaves take few cores
 signoff:
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	$(MAKE) -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 # datasheet runs and plots, recorded in doc/datasheet.rst
 DATASHEET = build/datasheet
