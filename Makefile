@@ -68,8 +68,9 @@ test:
 signoff:
 	$(MAKE) -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
+# the runs start clear of this make's job server, so the builds of the planted faults run in order
 signoff-%:
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 # datasheet runs and plots, recorded in doc/datasheet.rst
 DATASHEET = build/datasheet

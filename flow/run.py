@@ -74,6 +74,9 @@ def run_flow(work, log):
         f"NUM_CORES={CORES}",
     ]
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), FLOW_HOME=str(FLOW_HOME))
+    # the stock flow breaks under an outer make's job server, so it runs on its own NUM_CORES
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        env.pop(name, None)
     with open(log, "w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env)
     if result.returncode != 0:
