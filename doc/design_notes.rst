@@ -4,8 +4,9 @@ Design notes
 Each failure met while designing RUNAB is kept here with its cause and the fix taken. The
 figures of the failure notes were taken from scratch ngspice decks and single-bench runs
 (``signoff sim``) at the corner named, while the block was designed. Each figure says whether
-it comes from the schematic (kit models, estimated wire loads) or from the op amp core
-extracted from its layout, with the other blocks still on their schematics.
+it comes from the schematic (kit models, estimated wire loads), from the op amp core
+extracted from its layout with the other blocks still on their schematics (the notes written
+before the other leaves were drawn), or from the extracted leaves.
 
 Op amp and bias
 ---------------
@@ -563,6 +564,99 @@ them. The lowest phase margin comes with bcs passives, and the highest THD with 
 the schematic, before the tail switch of the op amp was added, gave THD within 2.1 dB and
 phase margin within 1 deg of these.
 
+Layout of the leaves
+--------------------
+
+The mux, the bias mirror, the pad stage and the decoder are drawn by scripts of their own under
+``layout/``, with the same helpers as the op amp core (``layout/draw.py``): PCells generated
+one at a time in KLayout, placed, and wired with straight rectangles. ``make layout`` writes
+every GDS under ``build/gds/`` and ``make pictures`` redraws the pictures under
+``doc/figures/``. Each leaf has a configuration of kind analog, and ``signoff/runab.toml``
+extracts all five. Area and wiring capacitance are those of ``signoff run`` on each
+configuration in ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 62 12 12
+
+   * - Block
+     - Arrangement
+     - Size (um)
+     - Wiring (fF)
+   * - runab_mux
+     - one row a channel, 20.8 um high: the two series NMOS either side of the shunt, the two
+       PMOS above them in a well strip with its ntap1 rail, a ptap1 rail between every two
+       channels and at both ends. The inputs enter on the west edge in Metal2 and ``out`` is a
+       Metal3 column on the east edge. The gate lines run west in Metal2 to Metal3 trunks that
+       go to the south edge and cross only the inputs of the channels below.
+     - 29.6 x 86.7
+     - 177
+   * - runab_bias
+     - D N1 MD N2 D between two ptap1 rails (8.2/2 um units, dummies on vss), so the mirror's
+       centroid is the diode's. The pbias diode is one pmosHV of the M6 and M7 unit
+       (28.35/2 um, three fingers) in the same orientation as M7, with the pull-ups beside it.
+     - 28.9 x 29.7
+     - 35
+   * - runab_pad
+     - Rs outside the thick oxide, with current running west to east, and a 5 um Metal2 pad
+       line over both clamp drains to the east edge. Each clamp sits in a ring of its own (ptap
+       for the NMOS, ntap in its own well for the PMOS), gate and source tied to the ring.
+     - 27.0 x 12.8
+     - 15
+   * - runab_ctrl
+     - the 188 devices in gate rows on shared rails, the nets in horizontal Metal3 tracks in the
+       channels between the rows, one track a net, reached by Metal2 stubs. gn, gp, sh, pd and
+       pdb leave on the north edge, en, sel0 and sel1 on the south edge.
+     - 85.4 x 107.5
+     - 1025
+
+Decoder: outgoing shunt on early after extraction
+   The first extraction of the decoder gave a negative gap at tt on the changes 3 to 0 and 1
+   to 2 with sel0 leading: the outgoing channel's shunt rose past 0.4 V 6 to 7.5 ns before its
+   series switches were off. sh is held low only by the 0.3/2 um pull-down of its delay cell,
+   and parallel tracks coupled up to 12 fF from shunt2 onto sh3. Each sh track and column now
+   has a vss shield on both sides.
+
+Decoder: series gap after the shunt shields
+   With the shunts shielded the series gap came to -2.6 ns on the changes into channel 3.
+   go3 coupled 16 fF onto gn3, so its edge lifted gn3 past 0.4 V about 35 ns before the slow
+   rise of the delay cell. gn and gp are shielded as well, and no other net couples more than
+   6 fF onto them. The gap is now 19.0 ns at ff_cold, 31.5 ns at tt, 38.7 ns at ss_cold and
+   49.5 ns at ss_hot (extracted decoder and mux, ``signoff run signoff/runab_ctrl.toml``).
+
+Decoder: disabled current set by gmin
+   The same disabled decoder gave 1.49 nA or 0.096 nA at ss, depending on how ngspice reached
+   its operating point, because the default gmin of 1e-12 S adds about 1.4 nA over the
+   decoder's nodes. The ctrl bench sets gmin to 1e-15 S, so its figure is the devices' own
+   leakage (1.9 nA at ff_cold, 85 C).
+
+Bias: well enclosure of the ntap rail
+   The first bias layout failed NW.e1: in thick oxide the well must enclose an ntap by
+   0.62 um, and the rail had 0.5 um at its west end. The well now starts 0.8 um beyond the
+   rail.
+
+Benches: a measure window outside the run
+   A measure whose window lies outside the run gives exactly 0 and no error. The bias, pad and
+   ctrl benches start each measured value from one that it cannot take, count a value left
+   there or exactly 0 as a failed measure, and then print no figure. The pad bench also takes
+   the single AC point as a scalar and reads the transient's results as ``tran1.*``, because
+   ngspice refused to index a one-point vector and the ``ac`` run hides the earlier plot.
+
+Mux: THD share at ss_hot
+   The mux alone gives -76.7 dBc at ss_hot against its budget of -76 dBc (-76.3 dBc on the
+   schematic), HD2 at -77.5 dBc and HD3 at -85.1 dBc, and -80.0 to -87.0 dBc at the other
+   corners. The second switch of each channel already has ``out`` on its inner strips, since
+   out carries the junctions of all four channels, and moving strips between the input and
+   mid leaves the junction on the signal path unchanged, so the drawing has no more to give.
+
+Mirror of the op amp in common centroid
+   The mirror was drawn D A B A B A B A B A B D, whose M3 and M4 centroids lie 2.48 um apart.
+   Five units a side cannot be placed in one row with a common centroid, so M3 and M4 are now
+   four two-finger units a side of 10.75/1 um, the same 43 um, drawn D A B B A A B B A D. The
+   core stays 157.7 x 67.2 um, the phase margin of the core alone is 63.4 deg at ff_cold, and
+   the offset sigma over 30 samples at tt is 1.30 mV, against 1.05 mV from the earlier draw
+   (``signoff run``). A 30-sample sigma is itself uncertain by about 13 %.
+
 Planted faults
 --------------
 
@@ -576,9 +670,12 @@ the project.
      - Slip
      - Result
    * - ``bias_diode_finger_width.patch``
-     - the pbias diode given the width of one finger where the kit's device takes all three
-     - caught by the row supply_current (2.13 mA at tt, ``signoff run signoff/runab.toml
-       --only faults``)
+     - the pbias diode given the width of one finger where the kit's device takes all three,
+       in the schematic and the layout
+     - caught by the row supply_current. On the schematic it gave 2.13 mA at tt. With the
+       bias drawn, the shorter fingers no longer reach their wiring, pbias is pulled low and
+       the extracted port draws 38.0 mA at tt (``signoff run signoff/runab.toml --only
+       faults``); LVS of the bias would refuse the same layout.
    * - ``layout_pair_cross.patch``
      - in the lower row of the input pair the gate lines are swapped, so two units of M1 and
        two of M2 trade gates
@@ -591,9 +688,15 @@ the project.
    * - ``logic_select_swapped.patch``
      - the decoder takes the select bits in the wrong order for channels 1 and 2
      - caught by the row logic_bench (28 failures, ``signoff run signoff/runab.toml``)
+   * - ``layout_mux_shunt_open.patch``
+     - the shunt's drain strip left out of the vias onto the mid bus, so every shunt drain
+       floats
+     - caught by LVS (``signoff run signoff/runab_mux.toml``)
    * - ``busy_input_repeated.patch``
      - the busy gate of channel 0 takes gp2 twice and drops gp3
      - missed. The select bench stays within every bound at tt, ss_cold, ss_hot and ff_cold
        (peak source current 148, 170, 122 and 180 uA, 149 uA at tt without the patch),
        because the delay cells alone keep break-before-make on every change it makes. The
-       patch is kept as a listed miss and has no fault entry.
+       patch is kept as a listed miss and has no fault entry. It was not rerun once the
+       decoder was drawn: it changes only the schematic, which the port's benches no longer
+       simulate.

@@ -8,7 +8,9 @@ followed. Its cases were checked by the shortest simulation that could show them
 that held for the plan is entered as S1.
 
 R8 and R9 come from a reading of the first cut, with its own benches rerun at tt, ss_hot and
-ff_cold on the schematic.
+ff_cold on the schematic. R10 and R15 come from a reading of the signed-off port (netlists,
+benches, layout script, and the README's set-up tried on a fresh clone), and Q3 and Q4 from a
+reading of the plan for the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +103,39 @@ ff_cold on the schematic.
        prints the pad peak and the settling time after enable.
      - function bench (figures enable_peak_v and enable_ns), recorded at tt, ss_hot and
        ff_cold in the design notes for the datasheet
+   * - R10
+     - The mirror was drawn D A B A B A B A B A B D, interdigitated but not common-centroid. The
+       centroids of M3 and M4 lay 2.48 um apart, so a linear gradient left a systematic offset.
+     - minor
+     - M3 and M4 are four two-finger units a side (10.75/1 um, the same 43 um in all), drawn
+       D A B B A A B B A D, so both centroids sit at the middle of the row.
+     - LVS of ``signoff/runab_opamp.toml``, offset row of ``signoff/runab.toml``
+   * - R15
+     - On a fresh clone the README's ``make`` stopped within seconds, because the typical run
+       needed the op amp GDS and the default target did not draw it. With the GDS drawn by
+       hand it took 12 minutes, most of it the function bench under 30 mismatch samples.
+     - serious
+     - ``make`` draws every leaf before the typical run, and runs the typical corner without
+       the whole-port mismatch row, which stays in ``make check``. The function bench keeps
+       2.5 us a channel instead of 5 us, since the pad settles within 0.35 us.
+     - ``pip install -r requirements.txt`` then ``make`` on a fresh clone with an empty HOME,
+       timed in the README
+   * - Q3
+     - Four leaf configurations and the extracted leaves in the port's benches would take CI
+       past its 30 minutes on 8 cores.
+     - serious
+     - Each bench's time was read from its run folders. The function bench was shortened as
+       under R15, and ``make signoff`` runs the configurations side by side, since a leaf
+       configuration spends most of its time in single-threaded DRC.
+     - CI time, written in the README with the longest benches
+   * - Q4
+     - The locked rows of the bias, the pad stage and the decoder are leakage figures with wide
+       margins, which an LVS-clean drawing cannot move, while what the drawing changes goes
+       unjudged.
+     - serious
+     - Project rows in each leaf configuration: the decoder's break-before-make gap on the
+       drawn mux (ctrl_gap, at least 0 ns), the mux's THD share (mux_thd, at most -76 dBc),
+       the pad stage's capacitance (pad_capacitance, at most the 80 fF that the compensation
+       was sized with) and the bias mirror's output current (bias_mirror, 18 to 22 uA).
+     - ``signoff/runab_ctrl.toml``, ``runab_mux.toml``, ``runab_pad.toml`` and
+       ``runab_bias.toml`` at every corner
