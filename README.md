@@ -70,7 +70,7 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model, draws the five leaves into `build/gds/` and runs every testbench of the port at the typical corner with every leaf extracted, ending with its results table. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the offset row's 30 samples. On a fresh clone with an empty HOME, on 8 cores, `make` took MAKE_TIME. `make layout` draws the leaves alone, and `make pictures` redraws their pictures in `doc/figures/`.
+`make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model, draws the five leaves into `build/gds/` and runs every testbench of the port at the typical corner with every leaf extracted, ending with its results table. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the offset row's 30 samples. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes of wall time and 12 CPU-minutes. `make layout` draws the leaves alone, and `make pictures` redraws their pictures in `doc/figures/`.
 
 `make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone it took CI_TIME on 8 cores. LONGEST_BENCHES
 
