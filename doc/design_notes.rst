@@ -657,6 +657,31 @@ Mirror of the op amp in common centroid
    the offset sigma over 30 samples at tt is 1.30 mV, against 1.05 mV from the earlier draw
    (``signoff run``). A 30-sample sigma is itself uncertain by about 13 %.
 
+CI time
+-------
+
+Before the leaf configurations went in, a fresh-clone run of ``.ci/run`` took 9 minutes
+34 seconds and 55 CPU-minutes on 8 cores. By its run folders the function bench took 42 s a
+run over 34 runs (30 of them mismatch samples), the thd bench 62 s over 12 runs, and the model
+and select benches 80 to 90 s a corner. The function bench gave each channel 5 us although the
+pad settles to 1 mV within 0.35 us at every corner, so its windows were cut to 2.5 us, with the
+settled error still averaged over the last microsecond of each; the figures stayed the same
+(1.34 mV at tt, 1.45 mV at ss_hot, schematic leaves). ``make signoff`` now runs the six
+configurations side by side, since a leaf configuration spends most of its time in
+single-threaded DRC while the port's benches keep the other cores busy.
+
+With every leaf extracted and the four leaf configurations added, ``.ci/run`` took 13 minutes
+48 seconds and 82 CPU-minutes on a fresh clone with an empty HOME. The longest benches, in run
+folder seconds summed over their runs, are the function bench (1516 s), the thd bench
+(1330 s), the decoder's break-before-make bench (1073 s over four corners), the port's
+isolation bench (613 s) and the model bench (513 s). The extracted decoder made the select
+bench about a quarter slower (114 s against 90 s at ff_cold, one run alone).
+
+Running the stock OpenROAD flow under the parallel ``make signoff`` failed at once (no rule
+for ``2_1_floorplan.sdc``), because the flow's own make joined the outer make's job server.
+``flow/run.py`` now starts the flow without the outer make's flags, and ``make signoff`` starts
+each ``signoff run`` without them too, so that the builds of the planted faults run in order.
+
 Planted faults
 --------------
 

@@ -72,7 +72,7 @@ make
 
 `make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model, draws the five leaves into `build/gds/` and runs every testbench of the port at the typical corner with every leaf extracted, ending with its results table. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the offset row's 30 samples. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes of wall time and 12 CPU-minutes. `make layout` draws the leaves alone, and `make pictures` redraws their pictures in `doc/figures/`.
 
-`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone it took CI_TIME on 8 cores. LONGEST_BENCHES
+`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME it took 13 minutes 48 seconds of wall time and 82 CPU-minutes on 8 cores, against the 30 minutes that CI allows. The longest benches, by the seconds between the first and last file of their run folders summed over their runs, are the port's function bench (34 runs, 30 of them mismatch samples, 1516 s), the port's thd bench (12 runs, 1330 s), the decoder's break-before-make bench (4 runs, 1073 s), the port's isolation bench (613 s) and the model bench (513 s). Those seconds are wall time with the configurations sharing the cores, so they overstate CPU time by about a third.
 
 `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI. `make datasheet` runs the datasheet's own benches (noise, the mux and the buffer alone, the buffer at 5 MHz) through `datasheet/runab_datasheet.toml` and redraws its plots. `make logic` and `make flow` run the decoder RTL's testbench and its OpenROAD flow alone.
 
