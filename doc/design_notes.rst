@@ -682,6 +682,13 @@ for ``2_1_floorplan.sdc``), because the flow's own make joined the outer make's 
 ``flow/run.py`` now starts the flow without the outer make's flags, and ``make signoff`` starts
 each ``signoff run`` without them too, so that the builds of the planted faults run in order.
 
+The first CI run of the side-by-side ``make signoff`` then failed on the build of
+``bias_diode_finger_width``: KLayout stopped with ``/tmp/via_stack_code_pre.py`` missing. The
+kit's PCell library writes each preprocessed PCell module to that one name in the temporary
+directory and removes it after loading, so two layouts drawn at once (the fault's copy and a
+leaf configuration) removed each other's file. ``layout/draw.py`` now starts every PCell run
+with a private ``TMPDIR`` of its own.
+
 Planted faults
 --------------
 

@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -66,9 +67,13 @@ def pcell(name, kind, **params):
         return made[name]
     PCELLS.mkdir(parents=True, exist_ok=True)
     path = PCELLS / f"{name}.gds"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
-    subprocess.run(["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"kind={kind}", "-rd", f"name={name}",
-                    "-rd", f"params={json.dumps(params)}", "-rd", f"out={path}"], env=env, check=True)
+    # the kit's PCell library writes a preprocessed module under a fixed name in the temporary
+    # directory and removes it after loading; a private TMPDIR keeps layouts drawn side by side apart
+    with tempfile.TemporaryDirectory(prefix="runab_pcell_") as private:
+        env = dict(os.environ, TMPDIR=private,
+                   KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+        subprocess.run(["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"kind={kind}", "-rd", f"name={name}",
+                        "-rd", f"params={json.dumps(params)}", "-rd", f"out={path}"], env=env, check=True)
     cell = gdstk.read_gds(str(path)).cells[0]
     library.add(cell)
     made[name] = cell
