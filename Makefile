@@ -6,7 +6,7 @@ CORES ?= $(shell nproc)
 BENCHES = thd loop offset isolation supply disabled function select logic model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing model typical layout pictures logic flow datasheet check test signoff corners-once crossings clean
+.PHONY: all build tables sizing model typical layout pictures logic flow datasheet check test signoff corners-once crossings load-sweep offset-300 clean
 
 all: build layout typical
 
@@ -88,6 +88,21 @@ datasheet: build layout
 corners-once:
 	signoff sim signoff/runab.toml thd loop --corner ss_hot,ff_cold -j $(CORES) --out build/corners-once
 	cat build/corners-once/spec/table.md
+
+# loop and enable over the load a user may hang on the pad, recorded in doc/datasheet.rst
+LOADS = 0.1p,0.3p,1p,3p,7.5p,15p,30p,50p,100p
+
+ENABLE_LOADS = 1p,7.5p,30p,100p
+
+load-sweep: build layout
+	signoff sim signoff/runab.toml loop --corner $(ALL_CORNERS) --at cload=$(LOADS) -j $(CORES) --out build/load-sweep
+	signoff sim signoff/runab.toml function --corner $(ALL_CORNERS) --at cload=$(ENABLE_LOADS) --samples 0 -j $(CORES) --out build/load-sweep/function
+	cat build/load-sweep/spec/table.md build/load-sweep/function/spec/table.md
+
+# offset over 300 mismatch draws of the extracted port, recorded in doc/datasheet.rst
+offset-300: build layout
+	signoff sim signoff/runab.toml offset --corner tt --samples 300 -j $(CORES) --out build/offset-300
+	cat build/offset-300/spec/table.md
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/design_notes.rst
 CROSSINGS = ss_hivdd_cold,ff_lovdd_hot,ff_lovdd_hot_wcs,ss_hivdd_cold_bcs

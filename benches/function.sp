@@ -26,7 +26,8 @@ Vsel1 sel1 0 pwl(0 0 6u 0 6.003u {vdd})
 Xdut in0 in1 in2 in3 sel1 sel0 en iref pad vdd vss runab
 
 * pad load
-Cload pad 0 7.5p
+.param cload=7.5p
+Cload pad 0 {cload}
 Rload pad mid 100k
 Vmid mid 0 1.5
 
@@ -62,8 +63,9 @@ echo "in2_error_mv = $&error2"
 echo "in3_error_mv = $&error3"
 echo "pad_disabled_v = $&pad_off"
 
-* enable from the disabled pad: peak and time to settle within 1 mV of in0
+* enable from the disabled pad: peak, lowest point and time to settle within 1 mV of in0
 meas tran enable_peak_v max v(pad) from=1u to=3.5u
+meas tran enable_low_v min v(pad) from=1u to=3.5u
 let settle_error = abs(v(pad) - pad0)
 meas tran settled_at when settle_error=1m cross=last from=1u to=3.5u
 let enable_ns = (settled_at - 1u) * 1e9

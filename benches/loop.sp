@@ -21,7 +21,8 @@ Rsource source inp 2k
 
 * pad stage and board load
 Xpad fb_drv pad vdd vss runab_pad
-Cload pad 0 7.5p
+.param cload=7.5p
+Cload pad 0 {cload}
 Rload pad board 100k
 Vboard board 0 1.5
 

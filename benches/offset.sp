@@ -46,7 +46,7 @@ echo "idd_ma = $&idd"
 echo "vsg_pair_v = $&vsg_pair"
 echo "vgs_second_v = $&vgs_second"
 echo "vsg_source_v = $&vsg_source"
-let sane = (idd gt 0.5) and (idd lt 1.0) and (vsg_pair gt 0.4) and (vsg_pair lt 1.3) and (vgs_second gt 0.5) and (vgs_second lt 1.2)
+let sane = (idd gt 0.5) and (idd lt 1.2) and (vsg_pair gt 0.4) and (vsg_pair lt 1.6) and (vgs_second gt 0.5) and (vgs_second lt 1.2)
 echo "bias_sane = $&sane"
 .endc
 

@@ -36,7 +36,7 @@ Vmid mid 0 1.5
 
 .control
 set num_threads=1
-save v(in0) v(in1) v(in2) v(in3) v(xdut.mux_out)
+save v(in0) v(in1) v(in2) v(in3) v(xdut.mux_out) v(pad)
 tran 0.2n 8.6u 0 1n
 
 * source currents in uA
@@ -78,10 +78,25 @@ let outgoing_peak = vecmax(outgoing)
 let third_peak = vecmax(third)
 let low = vecmin(v(xdut.mux_out) + 10 * (1 - changes))
 
+* pad against the two levels of each change, in mV: below the lower one, above the higher one
+let level_from = 0.3 * from0 + 0.7 * from1 + 1.1 * from2 + 1.5 * from3
+let level_into = 0.3 * into0 + 0.7 * into1 + 1.1 * into2 + 1.5 * into3
+let level_low = (level_from + level_into - abs(level_from - level_into)) / 2
+let level_high = (level_from + level_into + abs(level_from - level_into)) / 2
+let inside = from0 + from1 + from2 + from3
+let pad_under = -1e3 * vecmin(v(pad) - level_low + 10 * (1 - inside))
+let pad_over = 1e3 * vecmax(v(pad) - level_high - 10 * (1 - inside))
+let pad_low = vecmin(v(pad) + 10 * (1 - inside))
+let pad_high = vecmax(v(pad) - 10 * (1 - inside))
+
 echo "peak_source_ua = $&peak"
 echo "outgoing_source_ua = $&outgoing_peak"
 echo "third_source_ua = $&third_peak"
 echo "mux_out_min_v = $&low"
+echo "pad_under_mv = $&pad_under"
+echo "pad_over_mv = $&pad_over"
+echo "pad_min_v = $&pad_low"
+echo "pad_max_v = $&pad_high"
 .endc
 
 .end

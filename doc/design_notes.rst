@@ -292,6 +292,159 @@ The compensation fault moves the fitted model
    its fault entry says. The faulty loop also raises the model's SFDR at 5 MHz to 63.3 dB,
    because the narrow Cc raises the loop gain at 10 MHz.
 
+Three attempts at the 5 MHz SFDR
+-------------------------------
+
+The Miller core missed the stretch row sfdr_model with 51.0 dB at ss_hot, set by HD2 at 10 MHz,
+and the transistor buffer alone at 5 MHz gave the same HD2. Three attempts were made on the
+core, each kept only if every row still held, with the phase margin at ff_cold at 60 deg or
+more and the DC gain with the input at 0.3 V at ss_hot at 68 dB or more.
+
+Every attempt was first run on the schematic, in a copy of the project with the changed cell,
+outside CI: the buffer alone at 5 MHz and ss_hot (``signoff sim datasheet/runab_datasheet.toml
+thd_buffer_5meg --corner ss_hot --at frequency=5meg --schematic``), the loop bench at tt,
+ss_hot and ff_cold with its three input levels, and for the later steps the offset bench with
+30 samples at tt. Attempts 1 and 2 were judged there and not drawn. Attempt 1 fails a keep
+condition on the schematic already, and attempt 2 is a part of attempt 3. Attempt 3 was drawn
+and judged on the extracted core with the model bench and every row at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 9 9 9 9
+
+   * - Core, schematic
+     - HD2, HD3 at 5 MHz, ss_hot (dBc)
+     - PM, ff_cold (deg)
+     - gain at 0.3 V, ss_hot (dB)
+     - supply, tt (mA)
+     - offset sigma, 30 samples at tt (mV)
+   * - Miller core as signed off
+     - -49.7, -56.1
+     - 63.1
+     - 69.9
+     - 0.748
+     - 1.49
+   * - 1a: tail 160 uA (M7 8 units), pair two units a side
+     - -55.2, -76.9
+     - 67.0
+     - 67.0
+     - 0.832
+     -
+   * - 1b: as 1a, Cc 1.35 pF (30 x 30 um)
+     - -57.9, -90.7
+     - 53.9
+     - 67.0
+     - 0.832
+     -
+   * - 1c: as 1a, mirror 2 um long at the same W/L
+     - -55.3, -77.3
+     - 58.5
+     - 71.1
+     - 0.832
+     -
+   * - 2: cascode compensation, ideal 1.1 V cascode bias, M5 at 0.5 um, Cc 1.18 pF
+     - -54.2, -75.7
+     - 62.9
+     - 77.2
+     - 0.748
+     -
+   * - 3a: as 2, tail 240 uA (M7 12 units), pair two units a side
+     - -61.8, -85.9
+     - 62.9
+     - 71.4
+     - 0.916
+     - 1.74
+   * - 3b: as 3a, cascode bias from one pbias unit into a 2/2 um diode
+     - -62.6, -86.0
+     - 61.6
+     - 74.6
+     - 0.937
+     -
+   * - 3: as 3b, M6's gates behind Rg6 (20 kOhm rhigh), Cc 1.26 pF (29 x 29 um)
+     - -68.6, -87.8
+     - 62.2
+     - 74.6
+     - 0.937
+     - 1.80
+
+Attempt 1, sizes of the Miller core
+   More tail current in a smaller pair lowers the pair's gm/ID, so the differential current
+   that charges Cc at 5 MHz is a smaller share of the tail, and HD3 falls by 20 dB. HD2 gains
+   5.6 dB, but the first stage's output resistance halves and the gain at 0.3 V falls to
+   67.0 dB. A smaller Cc raises the unity-gain frequency and HD2 follows it, but the phase
+   margin falls under 55 deg, and a longer mirror, which restores the gain, puts its pole in
+   the loop (58.5 deg). No size set met both keep conditions, so attempt 1 was rejected. Its
+   best figure within the conditions is the signed-off core's.
+
+Attempt 2, cascode compensation
+   Cc returns from out into the source of a cascode in the mirror's output branch (M4C), a
+   low-impedance node, rather than into the first stage's output. The second pole moves from
+   gm5/(C1 + CL) to gm5·Cc/(C1·CL), so a short M5 (0.5 um, C1 0.49 pF by ``make sizing``)
+   raises it, and the cascoded first stage makes up the gain that the short M5 loses. The
+   current buffer also blocks the feedforward path, so Rz goes. The unity-gain frequency at
+   ff_cold rose from 49 to 88 MHz at the same phase margin, HD2 fell by 4.5 dB and the gain at
+   0.3 V rose to 77 dB. Everything held, and attempt 3 builds on it.
+
+Attempt 3, cascode compensation with a linear pair and a quiet pbias
+   With the gain of attempt 2 in hand, the tail went to 240 uA in a pair of two units a side
+   (3a, 12 dB better than the signed-off core). A real cascode bias cost 1.3 deg (3b). The last
+   7 dB came from pbias. M6's 30 gates hang on pbias, and their gate-drain capacitance carries
+   the output's swing onto the line that also biases the tail (M7) and the cascodes (MB0), so
+   the tail current moved with the output. Rg6, about 20 kOhm in rhigh, with M6's own gate
+   capacitance keeps that swing off pbias above a few MHz. The same resistor on the Miller core
+   gave 4.3 dB (HD2 -54.0 dBc), and on 1a 1.5 dB. Ideal tail sources and an ideal well
+   bootstrap on 1a each moved HD2 by less than 1 dB, and a source of 1 Ohm instead of 2 kOhm
+   by 0.2 dB. A pair of one unit a side reached -66 dBc on the schematic, but its offset sigma
+   was 5.7 mV with a 0.5 um mirror, and 2.9 mV with a phase margin of 58.5 deg with the 1 um
+   mirror, so it was not taken.
+
+   Attempt 3 was kept and drawn. On the extracted core (``signoff run signoff/runab.toml``) every
+   row holds at every corner, and the model's SFDR is 75.4 dB at tt, 73.6 dB at ss_cold and
+   73.2 dB at ss_hot. At ff_cold the transistor buffer gives HD2 of -74.9 dBc at 5 MHz, but the
+   model bench gives no SFDR there (see Model fit of the cascode-compensated core), so the
+   stretch row stays in ``signoff/pending`` as open at that corner.
+
+Cascode-compensated core: overshoot on upward changes
+   The select bench now prints the pad's excursion beyond the two levels of every change. On
+   every upward change the pad overshoots the new level by 0.23 to 0.25 V for about 5 ns at
+   tt (13 and 22 mV on the Miller core at tt and ff_cold). M6 limits the rising slew
+   (600 uA into the load) below the first stage's limit (240 uA into Cc), so the pair drives
+   the first stage's output and xb to within 50 mV of vss while the output slews, and Cc's
+   plate on xb has to be recharged before M5 takes over again. Downward changes do not
+   overshoot. A source follower from vdd with its gate on vcn (12/0.5 um) held the first
+   stage's output and halved the overshoot (133 mV at tt) at a cost of 1 deg of phase margin
+   and 0.5 dB of gain. It was not taken, and the datasheet gives the excursion.
+
+Model fit of the cascode-compensated core
+   With the new core the model bench failed at every corner on its harmonic fit. The fit
+   started the tail capacitance from the difference of the rising and falling slew rates, 1.8
+   to 2.0 pF here, where the fits land at 0.05 to 0.15 pF, because M6 now sets the rising
+   slew. The fit starts from 0.1 pF, and may take 60 evaluations instead of 40. At ss_hot the
+   transistors' HD3 also lay 0.87 dB above what a tanh limit gives, so a3 may now go down to
+   -1/3, which lumps the cubic of the stages after the pair into the limit. With both, the fit
+   holds at tt, ss_cold and ss_hot on the extracted core.
+
+   At ff_cold the extracted core's HD2 rises by 12.9 dB from 1 to 5 MHz. The model's HD2 terms
+   rise at least as the frequency (14 dB), because the common-mode term and the tail node's
+   term stand in quadrature, so the fit stops at 0.54 dB from both tones against its bound of
+   0.5 dB. The schematic's HD2 rises by 15.0 dB there, and its fit holds. A low-pass on the
+   common mode of the common-mode term and a nonlinear input capacitance, each fitted as a
+   fifth term in a copy outside the project, did not reach the bound within 120 and 80
+   evaluations, and the loop
+   runs show the common-mode term flat from 0.5 to 10 MHz. The model bench now prints the loop
+   and slew figures when the harmonic fit misses, with a note, and leaves out the figures of
+   the tones and the record, so model_ugf is judged at every corner and sfdr_model shows as
+   not measured at ff_cold.
+
+Offset bench: bias check
+   The offset bench's sanity flag (bias_sane, printed only) took the pair's vsg below 1.3 V and
+   the supply below 1.0 mA. The new core runs its pair at 1.32 V and the port at 0.94 mA, so
+   the window is now 1.6 V and 1.2 mA, the supply limit.
+
+Sizing: no 0.5 um curve
+   ``scripts/sizing.py`` stopped at M5 and the cascodes, because the gm/ID tables held no nmos
+   curve at 0.5 um. ``scripts/gmid.py`` now sweeps it too.
+
 Decoder logic and its flow
 --------------------------
 
@@ -367,8 +520,8 @@ Layout of the op amp core
 
 ``layout/runab_opamp.py`` draws the core with gdstk from the kit's PCells, each generated alone
 in KLayout by ``layout/pcell.py``, and ``make layout`` writes ``build/gds/runab_opamp.gds`` and
-the picture ``doc/figures/runab_opamp_layout.png`` (``layout/plot.py``). The block is
-157.7 x 67.2 um.
+the picture ``doc/figures/runab_opamp_layout.png`` (``layout/plot.py``). The cascode-compensated
+core (see Three attempts at the 5 MHz SFDR) is 154.5 x 75.2 um.
 
 .. list-table::
    :header-rows: 1
@@ -376,28 +529,45 @@ the picture ``doc/figures/runab_opamp_layout.png`` (``layout/plot.py``). The blo
    * - Part
      - Arrangement
    * - M1, M2
-     - two rows of six 5-finger units, D A B B A D over D B A A B D (A is M1, B is M2, D a dummy
-       with every terminal on vdd), with the inp and inn lines between the rows
-   * - M3, M4
-     - one row of single fingers, D A B A B A B A B A B D, dummies on vss
+     - two rows of four 5-finger units, D A B D over D B A D (A is M1, B is M2, D a dummy with
+       every terminal on vdd), with the inp and inn lines between the rows. The upper dummies
+       reach vdd through the lower ones, because M7 covers the row above them.
+   * - M3, M4 and M3C, M4C
+     - two rows of ten two-finger units in the same columns, D A B B A A B B A D, the mirror
+       (1 um) above its cascodes (0.5 um), dummies on vss. Four Metal2 buses run through the
+       cascode row (xa, xb, mirror, first) and two through the mirror row (xa, xb).
    * - M5
-     - two rows of 38 and 37 fingers of 8.6/1 um around a shared gate bar
-   * - M6, M7
-     - three rows of 30 fingers and one row of 12 fingers, in the pair's well beside it
-   * - Cc, Rz
-     - the MIM at the right edge, Rz beside M5 in an opening of the thick-oxide marker
+     - one row of 45 fingers of 7.2/0.5 um with its gate bar below
+   * - M6, M7, MB0
+     - three rows of 30 fingers of M6 in the pair's well, M7 as one row of 18 fingers of
+       18.9 um above the pair, and MB0 beside the upper pair row with its gate on M7's bar
+   * - MB1, Rg6, power-down switches
+     - MB1 between the mirror rows and M5, Rg6 (rhigh) in an opening of the thick-oxide marker
+       under M5's row, the three switches in a row under the cascodes
+   * - Cc
+     - the MIM at the east edge, its bottom plate reached from xb in Metal5
    * - ties
-     - ptap1 rails above and below the NMOS rows, ntap1 rails across the well, joined at both
-       ends in Metal2
+     - ptap1 rails above and below the NMOS rows, ntap1 rails across the well and a vertical
+       ntap1 tie up the west edge, joined at both ends in Metal2
 
-The N+ areas lie between two ptap1 rails 22.4 um apart, so no point is more than 20 um from a
-substrate tie, and wide metal is drawn at the kit's wide-line spacing. No own script
-measures those two rules, because the sign-off DRC runs the kit's full deck, which holds both.
+``signoff run signoff/runab_opamp.toml`` gives SIGNOFF PASS: DRC clean, LVS matched, 713 fF
+of extracted wiring capacitance and 11611 um² of area. The phase margin of the core alone on
+its bench, extracted layout, is 63.5 deg at ff_cold and 73.0 deg at the best corner
+(``signoff run signoff/runab_opamp.toml``).
 
-``signoff run signoff/runab_opamp.toml``, as ``make check`` runs it, gives SIGNOFF PASS: DRC
-clean, LVS matched (72 devices and 7 ports, the dummies dropped), 730 fF of extracted wiring
-capacitance. The phase margin of the core alone on its bench, extracted layout, is 69.2 deg
-at tt, 75.1 deg at ss_cold, 73.7 deg at ss_hot and 63.3 deg at ff_cold.
+Core: latch-up distance after M7 doubled
+   M7 went from 4 to 12 units, drawn as 18 fingers of twice the unit's width. The first DRC run
+   failed LU.a at three points of the upper pair row and M7's lower edge, which lay more than
+   20 um from the nearest ntap1 rail. A vertical ntap1 tie up the west edge of the well fixes
+   it. It starts and ends 0.5 um inside the rails, because a tie that overlapped them merged
+   their contacts into bars (CntB.a1, CntB.b, CntB.b2).
+
+Core: upper dummies and metal spacing
+   The upper pair row's dummies can no longer reach vdd_top past M7, so their strips run down
+   to the lower dummies. Their gate bars then sat 0.09 um from the last strip (M1.b). A
+   dummy's gate bar now spans every one of its strips, which are all on vdd anyway. The pd
+   line moved to Metal2 to cross the cascode dummies' vss strips, and started 0.2 um from the
+   west Metal2 strap (M2.b). It now starts 0.1 um further east.
 
 Mismatch
 --------

@@ -8,9 +8,10 @@ followed. Its cases were checked by the shortest simulation that could show them
 that held for the plan is entered as S1.
 
 R8 and R9 come from a reading of the first cut, with its own benches rerun at tt, ss_hot and
-ff_cold on the schematic. R10 and R15 come from a reading of the signed-off port (netlists,
+ff_cold on the schematic. R10 to R15 come from a reading of the signed-off port (netlists,
 benches, layout script, and the README's set-up tried on a fresh clone), and Q3 and Q4 from a
-reading of the plan for the drawn leaves.
+reading of the plan for the drawn leaves. R11 to R14 are answered on the cascode-compensated
+core, whose figures are those of the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +111,41 @@ reading of the plan for the drawn leaves.
      - M3 and M4 are four two-finger units a side (10.75/1 um, the same 43 um in all), drawn
        D A B B A A B B A D, so both centroids sit at the middle of the row.
      - LVS of ``signoff/runab_opamp.toml``, offset row of ``signoff/runab.toml``
+   * - R11
+     - On every upward channel change the pad dipped below both levels, to 0.12 V at ff_cold,
+       while mux_out floated in the break interval. The select bench bounded mux_out but not
+       the pad, and the datasheet did not say that the pad is not monotonic.
+     - minor
+     - The select bench prints the pad's largest excursion below the lower and above the
+       higher level of every change, and the pad's lowest and highest value. The datasheet
+       gives them. No charge compensation was added on mux_out. The cascode-compensated core
+       also overshoots on upward changes, which the same figures show.
+     - select bench (figures pad_under_mv, pad_over_mv, pad_min_v, pad_max_v) at every corner
+       in ``signoff run signoff/runab.toml``
+   * - R12
+     - On enable the pad rose to 2.20 V at tt with 7.5 pF and to 2.44 V at ff_cold with 1 pF,
+       because M6 conducted from pbias before the first stage held M5.
+     - minor
+     - M6's gates now hang on pbias through Rg6 (about 20 kOhm), so M6 turns on some 70 ns
+       after M7, once the first stage holds M5. The pad no longer rises on enable. It falls
+       from the level the board holds and undershoots in0 by at most 0.11 V.
+     - function bench (figures enable_peak_v, enable_low_v, enable_ns) at every corner, and
+       over 1 to 100 pF in ``make load-sweep``
+   * - R13
+     - The phase margin fell to 55.2 deg at ff_cold with 30 pF, so a scope probe on the board
+       brought it to the limit, and the datasheet gave no load range.
+     - minor
+     - ``make load-sweep`` runs the loop bench over 0.1 to 100 pF at every corner, and the
+       datasheet gives the range over which 55 deg holds.
+     - ``make load-sweep``, recorded in the datasheet
+   * - R14
+     - The offset row's 30 samples gave a low draw (1.05 mV) against 1.36 mV from 300 samples
+       and about 1.39 mV by hand, and the datasheet quoted the 30.
+     - minor
+     - ``make offset-300`` runs the offset bench with 300 samples at tt on the extracted port,
+       and ``make sizing`` prints the hand estimate from the kit's mismatch parameters. The
+       datasheet quotes both beside the row's 30 samples.
+     - ``make offset-300`` and ``make sizing``, recorded in the datasheet
    * - R15
      - On a fresh clone the README's ``make`` stopped within seconds, because the typical run
        needed the op amp GDS and the default target did not draw it. With the GDS drawn by

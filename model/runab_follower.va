@@ -27,8 +27,9 @@ module runab_follower(inp, inn, out);
     parameter real k3 = 0;
     parameter real ctail = 0 from [0:inf);
 
-    // limit shape, from the tanh of a pair in weak inversion (0) towards a square-law pair (5/24)
-    parameter real a3 = 0 from [0:inf);
+    // limit shape, from the tanh of a pair in weak inversion (0) towards a square-law pair (5/24);
+    // below 0 it lumps the cubic of the stages after the pair into the limit
+    parameter real a3 = 0 from (-1:inf);
 
     real common, vcm, itail, drive, i1, v2;
 

@@ -58,9 +58,12 @@ TONES = (TONE, UPPER_TONE)
 
 TONE_HARMONICS = 9
 HARMONIC_TOLERANCE_DB = 0.5
-HARMONIC_EVALUATIONS = 40
+HARMONIC_EVALUATIONS = 60
 
-# a3 at 1/3 takes the cubic term out of the pair's limit
+# the tail node's capacitance at the start of the harmonic fit, where the fits have landed
+CTAIL_START = 0.1e-12
+
+# a3 at 1/3 takes the cubic term out of the pair's limit, and at -1/3 doubles the tanh's
 SHAPE_LIMIT = 1 / 3
 
 # long 5 MHz record of the model for its SFDR
@@ -267,7 +270,7 @@ def fit_harmonics(bench, values, targets, start):
 
     A level fixes k2 and k3 only up to their sign, so each stays on the side of its start, which
     the loop runs at the tone's ends measure on gm1 of the op amp. ctail stays positive, and a3
-    between the tanh and SHAPE_LIMIT. ctail is fitted in pF, on the scale of the other three.
+    between -SHAPE_LIMIT and SHAPE_LIMIT. ctail is fitted in pF, on the scale of the other three.
     """
     evaluations = {}
 
@@ -289,7 +292,7 @@ def fit_harmonics(bench, values, targets, start):
         return np.array([figures[0][name] for figures in simulate(x) for name in names]) - wanted
 
     sides = [1.0 if start[name] >= 0 else -1.0 for name in ("k2", "k3")]
-    lower = [0.0 if side > 0 else -np.inf for side in sides] + [0.0, 0.0]
+    lower = [0.0 if side > 0 else -np.inf for side in sides] + [0.0, -SHAPE_LIMIT]
     upper = [np.inf if side > 0 else 0.0 for side in sides] + [np.inf, SHAPE_LIMIT]
     first = [side * max(abs(start[name]), 1e-4) for side, name in zip(sides, ("k2", "k3"))]
     first += [max(start["ctail"] * 1e12, 1e-3), min(max(start["a3"], 1e-4), SHAPE_LIMIT / 2)]
@@ -352,10 +355,18 @@ def measure(folder, header, netlist):
     swing = fit_swing(sweep.axis, sweep.vectors["v(out)"], loop["dc_gain"])
     values = parameters(loop, swing, np.mean(opamp_slew))
     values["imax"], _ = fit_slew(bench, values, np.mean(opamp_slew))
+    # the output stage sets the rising slew of the cascode-compensated core, so the slew rates no
+    # longer measure the tail node
     ctail_slew = tail_capacitance(*opamp_slew)
-    start = {"k2": k2_loop, "k3": k3_loop, "ctail": ctail_slew, "a3": 0.0}
-    fitted, (model_tone, model_upper), harmonic_runs = fit_harmonics(bench, values, (opamp_tone, opamp_upper),
-                                                                     start)
+    start = {"k2": k2_loop, "k3": k3_loop, "ctail": CTAIL_START, "a3": 0.0}
+    try:
+        fitted, (model_tone, model_upper), harmonic_runs = fit_harmonics(bench, values, (opamp_tone, opamp_upper),
+                                                                         start)
+        harmonic_miss = None
+    except FitError as error:
+        # the loop figures stand without the harmonic terms; the figures of the tones and the record
+        # are left out, so their rows show as not measured at this corner
+        fitted, harmonic_miss = start, str(error)
     values.update(fitted)
 
     # model runs
@@ -366,33 +377,16 @@ def measure(folder, header, netlist):
     record = rawfile.read(raw, ["v(out)"], "Transient Analysis")
     model_slew = slew_rates(record.axis, record.vectors["v(out)"])
 
-    (raw,) = bench.run("follower_tone", {**values, **tone_timing(RECORD)}, ["follower_tone.raw"])
-    record = rawfile.read(raw, ["v(pad)"], "Transient Analysis")
-    sfdr = spectrum.sfdr(record.axis, record.vectors["v(pad)"], f0=RECORD["frequency"],
-                         settle=RECORD["settle"], periods=RECORD["periods"], harmonics=SFDR_HARMONICS)
-    record_harmonics = spectrum.thd(record.axis, record.vectors["v(pad)"], f0=RECORD["frequency"],
-                                    settle=RECORD["settle"], periods=RECORD["periods"], harmonics=SFDR_HARMONICS)
-    long_record = spectrum.coherent_record(record.axis, record.vectors["v(pad)"], RECORD["frequency"],
-                                           RECORD["settle"], RECORD["periods"], SFDR_HARMONICS)
-
     figures = {
         "ugf_error_pct": abs(model_loop["ugf_hz"] - opamp_loop["ugf_hz"]) / opamp_loop["ugf_hz"] * 100,
-        "sfdr_db": sfdr["sfdr_db"],
-        "sfdr_spur_mhz": sfdr["spur_hz"] / 1e6,
-        "record_hd2_dbc": record_harmonics["hd2_dbc"],
-        "record_hd3_dbc": record_harmonics["hd3_dbc"],
         "ugf_opamp_mhz": opamp_loop["ugf_hz"] / 1e6,
         "ugf_model_mhz": model_loop["ugf_hz"] / 1e6,
         "phase_margin_opamp_deg": opamp_loop["phase_margin_deg"],
         "phase_margin_model_deg": model_loop["phase_margin_deg"],
         "opamp_hd2_dbc": opamp_tone[0]["hd2_dbc"],
         "opamp_hd3_dbc": opamp_tone[0]["hd3_dbc"],
-        "model_hd2_dbc": model_tone[0]["hd2_dbc"],
-        "model_hd3_dbc": model_tone[0]["hd3_dbc"],
         "opamp_hd2_5mhz_dbc": opamp_upper[0]["hd2_dbc"],
         "opamp_hd3_5mhz_dbc": opamp_upper[0]["hd3_dbc"],
-        "model_hd2_5mhz_dbc": model_upper[0]["hd2_dbc"],
-        "model_hd3_5mhz_dbc": model_upper[0]["hd3_dbc"],
         "slew_v_per_us": np.mean(opamp_slew) / 1e6,
         "slew_rise_v_per_us": opamp_slew[0] / 1e6,
         "slew_fall_v_per_us": opamp_slew[1] / 1e6,
@@ -415,9 +409,36 @@ def measure(folder, header, netlist):
         "a3": values["a3"],
         "loop_fit_rms": loop["loop_rms"],
         "swing_fit_rms_mv": swing["swing_rms"] * 1e3,
+    }
+    if harmonic_miss:
+        figures["ngspice_runs"] = bench.runs
+        print(f"runab.model: {harmonic_miss}; no figures of the model's tones or record", file=sys.stderr)
+        (folder / "model.json").write_text(json.dumps(
+            {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": values, "harmonic_miss": harmonic_miss,
+             "figures": {name: float(value) for name, value in figures.items()}}, indent=2) + "\n")
+        return figures
+
+    (raw,) = bench.run("follower_tone", {**values, **tone_timing(RECORD)}, ["follower_tone.raw"])
+    record = rawfile.read(raw, ["v(pad)"], "Transient Analysis")
+    sfdr = spectrum.sfdr(record.axis, record.vectors["v(pad)"], f0=RECORD["frequency"],
+                         settle=RECORD["settle"], periods=RECORD["periods"], harmonics=SFDR_HARMONICS)
+    record_harmonics = spectrum.thd(record.axis, record.vectors["v(pad)"], f0=RECORD["frequency"],
+                                    settle=RECORD["settle"], periods=RECORD["periods"], harmonics=SFDR_HARMONICS)
+    long_record = spectrum.coherent_record(record.axis, record.vectors["v(pad)"], RECORD["frequency"],
+                                           RECORD["settle"], RECORD["periods"], SFDR_HARMONICS)
+
+    figures.update({
+        "sfdr_db": sfdr["sfdr_db"],
+        "sfdr_spur_mhz": sfdr["spur_hz"] / 1e6,
+        "record_hd2_dbc": record_harmonics["hd2_dbc"],
+        "record_hd3_dbc": record_harmonics["hd3_dbc"],
+        "model_hd2_dbc": model_tone[0]["hd2_dbc"],
+        "model_hd3_dbc": model_tone[0]["hd3_dbc"],
+        "model_hd2_5mhz_dbc": model_upper[0]["hd2_dbc"],
+        "model_hd3_5mhz_dbc": model_upper[0]["hd3_dbc"],
         "harmonic_fit_runs": harmonic_runs,
         "ngspice_runs": bench.runs,
-    }
+    })
 
     # fitted values and curves for the plots
     (folder / "model.json").write_text(json.dumps(

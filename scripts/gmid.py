@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from runab import MeasurementError, rawfile
 
 LENGTHS = {
-    "nmos": [0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0],
+    "nmos": [0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0],
     "pmos": [0.4, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0],
 }
 WIDTH = 10.0

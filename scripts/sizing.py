@@ -10,8 +10,8 @@ TABLES = ROOT / "build" / "gmid"
 # currents at tt (A)
 REFERENCE = 10e-6
 UNIT = 20e-6
-TAIL = 80e-6
-SECOND = 600e-6
+TAIL = 12 * UNIT
+SECOND = 30 * UNIT
 
 # load seen at the op amp output: pad, clamps and wire
 PAD_LOAD = 7.5e-12
@@ -21,14 +21,20 @@ WIRE_OUT = 0.06e-12
 # tt target, leaves room for ff_cold
 PHASE_MARGIN = 65.0
 FINGER_MAX = 10.0
-PAIR_UNITS = 4
+PAIR_UNITS = 2
 PAIR_FINGERS = 5
+PAIR_FINGER = 9.35
 MIRROR_UNITS = 4
+MIRROR_UNIT = 10.75
+SECOND_UNITS = 15
+SECOND_UNIT = 21.6
 
-# found on the loop bench at tt and ff_cold: cap_cmim 36 x 36 um with rppd 2 x 8 um gives
-# 69.7 deg at 39.5 MHz (tt) and 64.2 deg at 50.6 MHz (ff_cold); values at typical passives
-CC_SPICE = 1.95e-12
-RZ_SPICE = 1070.0
+# threshold mismatch of one device in V um, the kit's sg13g2_hv_nmos_delvto_mm and sg13g2_hv_pmos_delvto_mm
+AVT_N = 7e-3
+AVT_P = 4.5e-3
+
+# found on the loop bench at tt and ff_cold: cap_cmim 29 x 29 um, about 1.26 pF at typical
+CC_SPICE = 1.26e-12
 
 
 def load(kind):
@@ -88,14 +94,16 @@ class Device:
         raise AttributeError(key)
 
 
-def exact_cc(gm1, gm5, c1, cl, margin):
-    # two-pole loop: p2 = gm5 Cc / (C1 Cc + C1 CL + Cc CL) must sit tan(PM) above gm1/Cc
-    k = gm1 * math.tan(math.radians(margin))
-    a, b, c = gm5, -k * (c1 + cl), -k * c1 * cl
-    return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+def indirect_cc(gm1, gm5, c1, cl, margin):
+    # cc returned through the cascode: p2 = gm5 Cc / (C1 CL) must sit tan(PM) above gm1/Cc
+    return math.sqrt(math.tan(math.radians(margin)) * gm1 * c1 * cl / gm5)
 
 
-def second_pole(gm5, cc, c1, cl):
+def indirect_pole(gm5, cc, c1, cl):
+    return gm5 * cc / (c1 * cl)
+
+
+def miller_pole(gm5, cc, c1, cl):
     return gm5 * cc / (c1 * cc + c1 * cl + cc * cl)
 
 
@@ -128,41 +136,34 @@ def check_cells(expected):
 
 
 def main():
-    # pair and mirror in four units a side for their common-centroid rows
-    target = Device("M1, M2", "pmos", 0.8, TAIL / 2, gm_id=14)
-    finger = round(target.width / (PAIR_UNITS * PAIR_FINGERS) / 0.05) * 0.05
-    pair_unit = Device("M1 unit", "pmos", 0.8, TAIL / 2 / PAIR_UNITS, width=PAIR_FINGERS * finger)
+    # pair, mirror and cascodes in units for their common-centroid rows
+    pair_unit = Device("M1 unit", "pmos", 0.8, TAIL / 2 / PAIR_UNITS, width=PAIR_FINGERS * PAIR_FINGER)
     pair = Device("M1, M2", "pmos", 0.8, TAIL / 2, width=PAIR_UNITS * pair_unit.width)
-    load_unit = Device("M3, M4", "nmos", 1.0, TAIL / 2, gm_id=12)
-    load_cell = Device("M3 unit", "nmos", 1.0, TAIL / 2 / MIRROR_UNITS, width=load_unit.width / MIRROR_UNITS)
+    load_cell = Device("M3 unit", "nmos", 1.0, TAIL / 2 / MIRROR_UNITS, width=MIRROR_UNIT)
+    load = Device("M3, M4", "nmos", 1.0, TAIL / 2, width=MIRROR_UNITS * MIRROR_UNIT)
+    cascode_cell = Device("M3C unit", "nmos", 0.5, TAIL / 2 / MIRROR_UNITS, width=MIRROR_UNIT)
+    cascode = Device("M3C, M4C", "nmos", 0.5, TAIL / 2, width=MIRROR_UNITS * MIRROR_UNIT)
 
-    # systematic offset: I5/I4 = (W/L)5/(W/L)4 at equal L, so M5 copies M4's density
-    ratio = SECOND / (TAIL / 2)
-    if abs(ratio - round(ratio)) > 1e-9:
-        sys.exit(f"I5/I4 = {ratio} is not a whole number of M4 units")
-    ratio = round(ratio)
-    second = Device("M5", "nmos", load_unit.length, SECOND, width=ratio * load_unit.width)
-    if abs((second.width / second.length) / (load_unit.width / load_unit.length) - SECOND / (TAIL / 2)) > 1e-6:
-        sys.exit("M5 breaks the systematic-offset condition")
-    if abs(second.point["gm_id"] - load_unit.point["gm_id"]) > 1e-3:
-        sys.exit("M5 does not run at M4's gm/ID")
-    if abs(ratio - 2 * 30 / 4) > 1e-9:
-        sys.exit("I5/I4 must be twice I6/I7 (30 and 4 pbias units)")
-
+    # second stage and the pbias units
+    second_cell = Device("M5 unit", "nmos", 0.5, SECOND / SECOND_UNITS, width=SECOND_UNIT)
+    second = Device("M5", "nmos", 0.5, SECOND, width=SECOND_UNITS * SECOND_UNIT)
     source_unit = Device("P unit", "pmos", 2.0, UNIT, gm_id=6)
-    source = Device("M6", "pmos", 2.0, 30 * UNIT, width=30 * source_unit.width)
-    tail = Device("M7", "pmos", 2.0, 4 * UNIT, width=4 * source_unit.width)
+    source = Device("M6", "pmos", 2.0, SECOND, width=round(SECOND / UNIT) * source_unit.width)
+    tail = Device("M7", "pmos", 2.0, TAIL, width=round(TAIL / UNIT) * source_unit.width)
+    cascode_bias = Device("MB1", "nmos", 2.0, UNIT, width=2.0)
     diode = Device("N diode", "nmos", 2.0, REFERENCE, gm_id=8)
     mirror = Device("N mirror", "nmos", 2.0, 2 * REFERENCE, width=2 * diode.width)
 
     print("device    type  L/um   I/uA   gm/ID  ID/W(uA/um)  W/um    WL/um2  units x (ng x w/ng)      VGS/V  gm/uS   gds/uS")
     table = [
-        (pair, f"{PAIR_UNITS} x ({PAIR_FINGERS} x {pair_unit.width / PAIR_FINGERS:.2f})"),
-        (load_unit, f"{MIRROR_UNITS} x ({load_cell.ng} x {load_cell.width / load_cell.ng:.3f})"),
-        (second, f"{ratio} x M4 unit"),
+        (pair, f"{PAIR_UNITS} x ({PAIR_FINGERS} x {PAIR_FINGER:.2f})"),
+        (load, f"{MIRROR_UNITS} x ({load_cell.ng} x {load_cell.width / load_cell.ng:.3f})"),
+        (cascode, f"{MIRROR_UNITS} x ({cascode_cell.ng} x {cascode_cell.width / cascode_cell.ng:.3f})"),
+        (second, f"{SECOND_UNITS} x ({second_cell.ng} x {second_cell.width / second_cell.ng:.2f})"),
         (source_unit, "1 x ({ng} x {finger:.2f})"),
-        (source, "30 x P unit"),
-        (tail, "4 x P unit"),
+        (source, f"{round(SECOND / UNIT)} x P unit"),
+        (tail, f"{round(TAIL / UNIT)} x P unit"),
+        (cascode_bias, "1 x ({ng} x {finger:.2f})"),
         (diode, "1 x ({ng} x {finger:.2f})"),
         (mirror, "2 x N diode"),
     ]
@@ -173,37 +174,45 @@ def main():
               f"{device.width * device.length:6.1f}  {units:24} {device.point['vgs']:5.2f}  {device.gm * 1e6:6.1f}  {device.gds * 1e6:6.2f}")
 
     gm1, gm5 = pair.gm, second.gm
-    c1 = second.cgs + load_unit.cdd + pair.cdd
+    c1 = second.cgs + cascode.cdd + pair.cdd
     cl = PAD_LOAD + PAD_STAGE + WIRE_OUT + second.cdd + source.cdd
-    gain1 = gm1 / (pair.gds + load_unit.gds)
+    cascoded = load.gds * cascode.gds / cascode.gm
+    gain1 = gm1 / (pair.gds + cascoded)
     gain2 = gm5 / (second.gds + source.gds + 1 / 100e3)
     print()
     print(f"gm1 = {gm1 * 1e6:.0f} uS, gm5 = {gm5 * 1e3:.2f} mS, gm5/gm1 = {gm5 / gm1:.1f}")
-    print(f"C1 = {c1 * 1e12:.3f} pF (Cgs5 {second.cgs * 1e12:.3f}, Cdd4 {load_unit.cdd * 1e12:.3f}, "
+    print(f"C1 = {c1 * 1e12:.3f} pF (Cgs5 {second.cgs * 1e12:.3f}, Cdd4c {cascode.cdd * 1e12:.3f}, "
           f"Cdd2 {pair.cdd * 1e12:.3f}), CL' = {cl * 1e12:.2f} pF")
     print(f"DC gain = {20 * math.log10(gain1):.1f} + {20 * math.log10(gain2):.1f} = "
-          f"{20 * math.log10(gain1 * gain2):.1f} dB (100 kOhm load counted)")
+          f"{20 * math.log10(gain1 * gain2):.1f} dB (100 kOhm load counted, the pair's gds sets the first stage)")
 
-    hand = cl * gm1 / gm5
-    exact = exact_cc(gm1, gm5, c1, cl, PHASE_MARGIN)
+    exact = indirect_cc(gm1, gm5, c1, cl, PHASE_MARGIN)
     print()
-    print(f"Cc for {PHASE_MARGIN:.0f} deg      Cc/pF   GBW/MHz  p2/MHz  PM/deg without Rz")
-    rows = [("hand CL'.Gm1/Gm2", hand), ("exact p2, C1 counted", exact), ("loop bench", CC_SPICE)]
-    for label, cc in rows:
+    print(f"Cc for {PHASE_MARGIN:.0f} deg      Cc/pF   GBW/MHz  p2/MHz  PM/deg")
+    for label, cc in (("returned by cascode", exact), ("loop bench", CC_SPICE)):
         gbw = gm1 / cc / (2 * math.pi)
-        p2 = second_pole(gm5, cc, c1, cl) / (2 * math.pi)
+        p2 = indirect_pole(gm5, cc, c1, cl) / (2 * math.pi)
         print(f"{label:22} {cc * 1e12:6.2f}   {gbw / 1e6:6.1f}   {p2 / 1e6:6.1f}   {90 - math.degrees(math.atan(gbw / p2)):5.1f}")
-    print(f"p2 ceiling gm5/(C1 + CL') = {gm5 / (c1 + cl) / (2 * math.pi) / 1e6:.1f} MHz")
-    print(f"Rz: 1/gm5 = {1 / gm5:.0f} Ohm, zero on p2 at {(1 + (c1 + cl) / exact) / gm5:.0f} Ohm, "
-          f"loop bench {RZ_SPICE:.0f} Ohm")
-    zero = 1 / (CC_SPICE * (RZ_SPICE - 1 / gm5)) / (2 * math.pi)
-    print(f"loop bench Rz puts a left-half-plane zero at {zero / 1e6:.0f} MHz, near p2, "
-          f"so its Cc sits below the exact value")
+    miller = miller_pole(gm5, CC_SPICE, c1, cl) / (2 * math.pi)
+    buffer = cascode.gm / (load.cdd + cascode.cgs) / (2 * math.pi)
+    mirror_pole = load.gm / (2 * load.cgg + cascode.cdd + pair.cdd) / (2 * math.pi)
+    print(f"the same Cc on the first stage's output (Miller) puts p2 at {miller / 1e6:.0f} MHz")
+    print(f"mirror pole gm3/(2 Cgg3 + Cdd3c + Cdd1) at {mirror_pole / 1e6:.0f} MHz, "
+          f"cascode buffer pole gm4c/(Cdd4 + Cgs4c) at {buffer / 1e6:.0f} MHz")
+    print("the mirror's pole and the wiring take the rest of the margin, so the loop bench needs a larger Cc")
+
+    pair_vt = AVT_P / math.sqrt(pair.width * pair.length)
+    mirror_vt = AVT_N / math.sqrt(load.width * load.length) * load.gm / gm1
+    offset = math.sqrt(2 * pair_vt ** 2 + 2 * mirror_vt ** 2)
+    print(f"offset sigma from threshold mismatch: pair {pair_vt * 1e3:.2f} mV and mirror {mirror_vt * 1e3:.2f} mV "
+          f"a device, {offset * 1e3:.2f} mV in all")
 
     expected = {
         "XM1": (pair_unit, PAIR_UNITS), "XM2": (pair_unit, PAIR_UNITS),
         "XM3": (load_cell, MIRROR_UNITS), "XM4": (load_cell, MIRROR_UNITS),
-        "XM5": (load_unit, ratio), "XM6": (source_unit, 30), "XM7": (source_unit, 4),
+        "XM3C": (cascode_cell, MIRROR_UNITS), "XM4C": (cascode_cell, MIRROR_UNITS),
+        "XM5": (second_cell, SECOND_UNITS), "XM6": (source_unit, round(SECOND / UNIT)),
+        "XM7": (source_unit, round(TAIL / UNIT)), "XMB0": (source_unit, 1), "XMB1": (cascode_bias, 1),
         "XMP": (source_unit, 1), "XMD": (diode, 1), "XMN1": (diode, 1), "XMN2": (diode, 1),
     }
     errors = check_cells(expected)
