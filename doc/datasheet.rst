@@ -4,11 +4,13 @@ RUNAB analog observation port
 RUNAB routes one of four baseband nodes of a 2.4 GHz transceiver (I, Q, detector and bias
 monitor) to an analog pad, so that the baseband can be watched at bring-up and in production
 test without being distorted. A 4:1 mux of T-switches feeds a two-stage Miller op amp wired as
-a unity-gain follower. The follower drives the pad through an rppd series resistor, and
-gate-off clamps sit on the pad. A mirror fed from a 10 uA reference biases the op amp, and a
-decoder of hv CMOS gates turns the select and enable pins into break-before-make switch drives
-and the buffer's power-down. Every transistor is sg13_hv MOS on IHP SG13G2, Cc is a cap_cmim
-and the resistors are rppd.
+a unity-gain follower, with its Miller capacitor returned through a cascode of the first
+stage's mirror (indirect compensation). The follower drives the pad through an rppd series
+resistor, and gate-off clamps sit on the pad. A mirror fed from a 10 uA reference biases the
+op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make
+switch drives and the buffer's power-down. Every transistor is sg13_hv MOS on IHP SG13G2, Cc
+is a cap_cmim, the series and bias resistors are rppd, and the resistor on M6's gates is
+rhigh.
 
 .. code-block:: text
 
@@ -92,93 +94,94 @@ taken at 85 C at every corner.
      - ff_cold
    * - THD, 1 Vpp at 1 MHz centred at 0.9 V (dBc)
      - -60
-     - -75.4
-     - -75.7
-     - -72.5
-     - -75.7
+     - -86.6
+     - -86.2
+     - -82.3
+     - -84.1
    * - THD, centred at 0.8 V (dBc)
      - -60
-     - -73.9
-     - -74.5
-     - -72.5
-     - -74.0
+     - -84.8
+     - -85.0
+     - -85.9
+     - -82.4
    * - THD, centred at 1.0 V (dBc)
      - -60
-     - -75.7
-     - -75.4
-     - -71.0
-     - -77.0
+     - -86.1
+     - -84.0
+     - -78.8
+     - -85.8
    * - open-loop DC gain, input at 0.9 V (dB)
      - 66
-     - 78.1
-     - 78.6
-     - 78.1
-     - 77.9
+     - 82.2
+     - 83.4
+     - 82.0
+     - 82.2
    * - open-loop DC gain, input at 0.3 V (dB)
      - 66
-     - 71.1
-     - 72.2
-     - 69.9
-     - 71.6
+     - 76.3
+     - 77.9
+     - 74.6
+     - 77.3
    * - open-loop DC gain, input at 1.5 V (dB)
      - 66
-     - 79.8
-     - 80.3
-     - 79.7
-     - 79.6
+     - 84.4
+     - 85.9
+     - 84.2
+     - 84.3
    * - follower phase margin on the load (deg)
      - 55
-     - 69.4
-     - 75.3
-     - 73.8
-     - 63.6
+     - 68.5
+     - 73.0
+     - 72.5
+     - 63.7
    * - off-channel isolation at 10 MHz (dB)
      - 60
-     - 99.7
-     - 101.4
-     - 97.0
+     - 99.6
+     - 101.3
+     - 96.9
      - 103.0
    * - supply current, enabled (mA)
      - 1.2
-     - 0.748
+     - 0.936
      - tt only
      - tt only
      - tt only
    * - supply current, disabled, 85 C (uA)
      - 1
      - 0.006
-     - 0.009
-     - 0.009
+     - 0.005
+     - 0.005
      - 0.012
    * - pad leakage, disabled, 85 C (nA)
      - 100
-     - 0.82
-     - 0.37
-     - 0.37
-     - 3.93
+     - 19.3
+     - 12.3
+     - 12.3
+     - 27.2
    * - settled pad error, each channel in turn (mV)
      - 10
-     - 1.34
-     - 1.46
-     - 1.45
-     - 1.24
+     - 0.73
+     - 0.96
+     - 0.86
+     - 0.60
    * - model unity-gain frequency against the transistors (%)
      - 15
-     - 0.57
-     - 4.22
-     - 1.02
-     - 0.33
+     - 2.45
+     - 1.06
+     - 3.08
+     - 1.75
    * - model SFDR, 1 Vpp at 5 MHz (dB, stretch)
      - 66
-     - 53.3
-     - 52.7
-     - 51.0
-     - 55.7
+     - 75.4
+     - 73.6
+     - 73.2
+     - not measured
 
-The input offset sigma over 30 fixed-seed mismatch samples at tt is 1.30 mV against a
+The input offset sigma over 30 fixed-seed mismatch samples at tt is 1.47 mV against a
 limit of 3 mV, and the worst settled pad error over 30 samples of the whole port at tt is
-4.25 mV (sample 26) against 10 mV. The stretch row for THD (-70 dBc) is met at every corner.
-The stretch row for the model's SFDR is missed, and the reason is given under Model.
+5.29 mV (sample 23) against 10 mV. The stretch row for THD (-70 dBc) is met at every corner.
+The stretch row for the model's SFDR is met at tt, ss_cold and ss_hot and not measured at
+ff_cold, for the reason given under Model.
 
 Error budget
 ------------
@@ -187,18 +190,36 @@ Offset
 ~~~~~~
 
 The offset bench holds the follower at 0.9 V from the 2 kOhm source and prints the
-difference between the op amp output and the source. Over 30 fixed-seed mismatch samples at
-tt, with the extracted leaves, the sigma is 1.30 mV (run: ``signoff run signoff/runab.toml``,
-the offset row), and the mean of the same samples is -0.20 mV, the systematic offset plus the
-mean of the draws. The plan allowed 0.9 mV each for the pair and the mirror, 1.3 mV together.
-An earlier draw of 30 samples, before the mirror was redrawn in common centroid, gave 1.05 mV
-with a mean of -0.27 mV, and the same draws at ss_hot and ff_cold gave 1.05 mV as well
-(design notes, Mismatch). A 30-sample sigma is itself uncertain by about 13 %. The systematic
-part is held near zero by running M5 at the current density of M4 with equal L.
+difference between the op amp output and the source. The offset row takes 30 fixed-seed
+mismatch samples at tt with the extracted leaves. A 30-sample sigma is itself uncertain by
+about 13 %, so ``make offset-300`` runs the same bench with 300 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate at tt
+     - Sigma (mV)
+     - Source
+   * - offset row, 30 samples
+     - 1.47
+     - ``signoff run signoff/runab.toml``, extracted leaves
+   * - 300 samples
+     - 1.72
+     - ``make offset-300``, extracted leaves
+   * - hand, from the kit's threshold mismatch
+     - 1.83
+     - ``make sizing``: 4.5 mV·um (pmos) and 7 mV·um (nmos) a device, the mirror's share
+       scaled by gm3/gm1
+
+By hand the pair gives 0.52 mV and the mirror 1.19 mV a device, so the mirror, which carries
+120 uA a side in 43 um², sets most of the offset. The mean of the row's 30 samples is
+-0.62 mV, the systematic offset plus the mean of the draws. The cascodes hold M3 and M4
+at the same drain voltage, which keeps the systematic part small without tying M5's size to
+M4's.
 
 The settled pad error of the function bench adds the series resistor against the 100 kOhm
-load and the finite loop gain, and stays below 1.5 mV without mismatch at every corner. The
-worst of 30 mismatch samples is 4.25 mV.
+load and the finite loop gain, and stays below 1.0 mV without mismatch at every corner. The
+worst of 30 mismatch samples is 5.29 mV.
 
 Distortion
 ~~~~~~~~~~
@@ -206,9 +227,9 @@ Distortion
 Each part was run alone at ss_hot, where the loop gain at 2 MHz is lowest, with the extracted
 leaves (``make datasheet``, which runs ``signoff sim datasheet/runab_datasheet.toml thd_mux
 thd_buffer --corner ss_hot``). The mux alone drives a linear load equal to the input
-capacitance of the follower, which the buffer run measures at 1 MHz as 239 fF with the wire
+capacitance of the follower, which the buffer run measures at 1 MHz as 147 fF with the wire
 load. The buffer alone is driven from the 2 kOhm source straight into its input. The whole
-port is the thd bench.
+port is the thd bench of ``signoff run signoff/runab.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -222,22 +243,22 @@ port is the thd bench.
      - -86.1
      - -81.2
    * - buffer alone, at the pad
-     - -74.0
-     - -87.6
-     - -73.8
+     - -92.5
+     - -98.3
+     - -91.5
    * - shares added as amplitudes
-     - -71.5
-     - -80.8
-     - -70.7
+     - -80.7
+     - -84.2
+     - -79.1
    * - whole port, at the pad
-     - -73.2
-     - -80.8
-     - -72.5
+     - -85.7
+     - -85.3
+     - -82.3
 
-The buffer carries most of the distortion, as HD2 from the common mode of the input pair,
-which the loop does not suppress. The whole port's HD2 is 1.7 dB below the sum of the shares,
-so the two HD2 terms are not in phase. The plan budgeted -76 dBc for the mux and -70 dBc for
-the buffer. The pad stage is inside the buffer's run.
+With the cascode-compensated core the mux carries most of the distortion, and the buffer
+alone lies 10 dB below it. The whole port is 3.2 dB better than the sum of the shares, so the
+terms are not in phase. The plan budgeted -76 dBc for the mux and -70 dBc for the buffer. The
+pad stage is inside the buffer's run.
 
 The mux's own configuration loads the mux with the follower itself rather than with a linear
 capacitance, so the pair's input capacitance moves with the signal there. That row, mux_thd,
@@ -264,30 +285,35 @@ checks that the rppd resistors make thermal noise. A lone rppd of about 1.1 kOhm
      - Pad density at 1 kHz (nV/rtHz)
      - Pad noise, 100 Hz to 60 MHz (uV rms)
    * - tt
-     - 11.7
-     - 133
-     - 80.6
+     - 11.6
+     - 190
+     - 90.0
    * - ss_cold
      - 10.0
-     - 118
-     - 66.8
+     - 167
+     - 76.2
    * - ss_hot
-     - 13.6
-     - 153
-     - 88.6
+     - 13.3
+     - 216
+     - 108.4
    * - ff_cold
-     - 9.6
-     - 110
-     - 70.0
+     - 9.7
+     - 159
+     - 72.3
 
 The 2 kOhm source alone gives 5.8 nV/rtHz at 27 C, and the rest comes from the mux, the op
-amp and its bias. Flicker noise dominates at low frequency: the density at 1 kHz is eleven
-times that at 1 MHz.
+amp and its bias. Flicker noise dominates at low frequency: the density at 1 kHz is about
+sixteen times that at 1 MHz, against eleven times on the Miller core, whose pair had twice
+the gate area.
 
 Compensation
 ------------
 
-Cc was sized three ways, as ``make sizing`` prints them from the gm/ID tables at 27 C.
+Cc runs from out into xb, the source of the cascode M4C in the mirror's output branch, so its
+current reaches the first stage's output through the cascode (indirect Miller compensation).
+The second pole then sits at gm5·Cc/(C1·CL) rather than near gm5/(C1 + CL), and a short M5
+(0.5 um) keeps C1 small. ``make sizing`` prints the two-pole values from the gm/ID tables at
+27 C.
 
 .. list-table::
    :header-rows: 1
@@ -296,60 +322,185 @@ Cc was sized three ways, as ``make sizing`` prints them from the gm/ID tables at
      - Cc (pF)
      - GBW (MHz)
      - p2 (MHz)
-   * - hand value, Cc' = CL'·Gm1/Gm2
-     - 0.66
-     - 136
-     - 36
-   * - exact second pole with C1 counted, 65 deg without Rz
-     - 2.59
-     - 34
-     - 74
-   * - loop bench, with Rz of 1.07 kOhm
-     - 1.95
-     - 46
-     - 66
+   * - two poles, 65 deg, C1 = 0.49 pF, CL' = 8.23 pF
+     - 0.97
+     - 141
+     - 301
+   * - loop bench, 60 deg and more at ff_cold
+     - 1.26
+     - 108
+     - 392
 
-The hand value ignores C1 on the M5 gate (1.67 pF), which here is not small against Cc, and
-undershoots by a factor of four. The loop bench value sits below the exact one because Rz
-puts a left-half-plane zero near 88 MHz, close to p2. The drawn capacitor is a cap_cmim of
-36 x 36 um.
+The two-pole value leaves out the mirror's pole (about 410 MHz by hand) and the wiring, which
+take the rest of the margin, so the loop bench needs the larger Cc. The same Cc returned into
+the first stage's output, as in a plain Miller stage, would put p2 at 105 MHz. The drawn
+capacitor is a cap_cmim of 29 x 29 um. The cascode bias vcn comes from one pbias unit (MB0)
+into a 2/2 um diode (MB1) and holds M3 and M4 at 0.36 to 0.42 V over the corners, on the
+schematic.
+
+Load range
+~~~~~~~~~~
+
+``make load-sweep`` runs the loop bench with the pad loaded by 0.1 to 100 pF in parallel with
+the 100 kOhm, at the four corners and the three input levels of the loop bench, extracted
+leaves. The table gives the phase margin with the input at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (pF)
+     - tt (deg)
+     - ss_cold (deg)
+     - ss_hot (deg)
+     - ff_cold (deg)
+   * - 0.1
+     - 85.0
+     - 86.3
+     - 87.8
+     - 81.2
+   * - 1
+     - 82.6
+     - 84.4
+     - 85.8
+     - 78.3
+   * - 3
+     - 76.9
+     - 79.9
+     - 80.9
+     - 71.7
+   * - 7.5
+     - 68.5
+     - 73.0
+     - 72.5
+     - 63.7
+   * - 15
+     - 65.5
+     - 70.4
+     - 68.4
+     - 62.2
+   * - 30
+     - 67.4
+     - 72.0
+     - 69.2
+     - 65.4
+   * - 50
+     - 70.5
+     - 74.4
+     - 71.9
+     - 68.8
+   * - 100
+     - 74.5
+     - 77.3
+     - 75.8
+     - 72.8
+
+The phase margin stays above 55 deg over the whole range from 0.1 to 100 pF at every corner,
+with its lowest point, 62.2 deg, at 15 pF and ff_cold. Above about 15 pF the series resistor
+and the load add a zero that gives the margin back. With the input at 0.3 V and at 1.5 V the
+lowest margin is 61.9 deg, at 15 pF with the input at 0.3 V and ff_cold.
 
 Enable and channel changes
 --------------------------
 
-On enable the pad rises from the 1.5 V that the board load holds to about 2.2 V before it
-settles to the selected input, because M6 conducts from pbias before the first stage controls
-M5. A channel change moves the pad by 0.4 V in the function bench. The figures come from
-``signoff sim signoff/runab.toml function --corner tt,ss_cold,ss_hot,ff_cold --samples 0``
-(``make datasheet``), extracted leaves.
+While the port is disabled the board load holds the pad at 1.5 V. On enable M6's gates follow
+pbias through Rg6, so M6 turns on after the first stage holds M5, and the pad falls from
+1.5 V to in0 (0.3 V), after rising by at most 5 mV with 7.5 pF and 23 mV with 1 pF. It
+undershoots in0 by up to 0.11 V with a light load. A channel change in the function bench moves the pad by 0.4 V. The figures at 7.5 pF
+come from the function bench in ``signoff run signoff/runab.toml``, and those over the load
+from ``make load-sweep``, extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 7.5 pF
+     - Pad peak on enable (V)
+     - Lowest pad on enable (V)
+     - Enable to 1 mV of in0 (ns)
+     - Select change to 1 mV of the new input (ns)
+   * - tt
+     - 1.502
+     - 0.243
+     - 275
+     - 86
+   * - ss_cold
+     - 1.503
+     - 0.239
+     - 271
+     - 89
+   * - ss_hot
+     - 1.502
+     - 0.262
+     - 321
+     - 115
+   * - ff_cold
+     - 1.505
+     - 0.231
+     - 243
+     - 63
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load, over the four corners
+     - Pad peak on enable (V)
+     - Lowest pad on enable (V)
+     - Enable to 1 mV of in0 (ns)
+     - Select change to 1 mV (ns)
+   * - 1 pF
+     - 1.514 to 1.523
+     - 0.194 to 0.261
+     - 237 to 321
+     - 51 to 107
+   * - 7.5 pF
+     - 1.502 to 1.505
+     - 0.231 to 0.262
+     - 243 to 321
+     - 63 to 115
+   * - 30 pF
+     - 1.500 to 1.501
+     - 0.267 to 0.278
+     - 246 to 324
+     - 88 to 143
+   * - 100 pF
+     - 1.500
+     - 0.301
+     - 235 to 332
+     - 161 to 213
+
+The select bench runs every one-bit and two-bit select change and prints how far the pad goes
+beyond the two levels of a change. The pad is not monotonic during a change. While the old
+channel is off and the new one not yet on, mux_out floats and takes the gate charge of the
+switches, so on an upward change the pad first dips below the lower level. At the end of an
+upward change it overshoots the new level for about 5 ns, because the output stage limits the
+rising slew and the first stage has to recover from it. Downward changes do not overshoot.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Pad peak on enable (V)
-     - Enable to 1 mV of in0 (ns)
-     - Select change to 1 mV of the new input (ns)
+     - Below the lower level (mV)
+     - Above the higher level (mV)
+     - Pad range during changes (V)
    * - tt
-     - 2.18
-     - 289
-     - 95
+     - 167
+     - 255
+     - 0.196 to 1.734
    * - ss_cold
-     - 2.27
-     - 300
-     - 96
+     - 168
+     - 225
+     - 0.185 to 1.725
    * - ss_hot
-     - 2.17
-     - 310
-     - 127
+     - 136
+     - 252
+     - 0.217 to 1.742
    * - ff_cold
-     - 2.19
-     - 268
-     - 78
+     - 217
+     - 247
+     - 0.159 to 1.727
 
 The break-before-make order of the switch drives is judged by the select bench, which runs
 every one-bit and two-bit select change. At every corner the peak current in any source
-resistor stays at or below 171 uA and mux_out stays at or above 0.16 V during a change. The
+resistor stays at or below 146 uA and mux_out stays at or above 0.16 V during a change. The
 decoder's own configuration times the edges of the drawn decoder on the drawn mux: the
 smallest break-before-make gap over every change is 19.0 ns at ff_cold, 31.5 ns at tt,
 38.7 ns at ss_cold and 49.5 ns at ss_hot (``signoff run signoff/runab_ctrl.toml``, row
@@ -364,14 +515,17 @@ limits. Three terms give it the distortion of the transistors. The tail current 
 the input common mode by a second-order and a third-order coefficient, which the loop does not
 suppress. A tail node follows the common mode and its capacitance takes C·dV/dt from the
 pair's current, which gives an HD2 that grows about as the square of the frequency. A cubic
-term in the limit sets its shape between that of a pair in weak inversion and a square-law
-pair.
+term in the limit sets its shape from a square-law pair through a pair in weak inversion to
+twice the tanh's cubic, which lumps in the cubic of the stages after the pair.
 
 The model bench (``python3 -m runab.model``) runs the extracted op amp with its bias, pad stage
 and load at the corner that it is given. It fits the poles and DC gain from the loop gain, the
 current limit from a 0.3 to 1.5 V step, the output limits from a DC sweep, and the four
-distortion terms from a 1 MHz and a 5 MHz tone, then simulates the fitted model. The figures
-come from ``signoff run signoff/runab.toml`` (source: model against extracted leaves).
+distortion terms from a 1 MHz and a 5 MHz tone, then simulates the fitted model. Where the
+distortion terms cannot bring HD2 and HD3 within 0.5 dB of the transistors' at both tones,
+the bench still prints the loop and slew figures, and no figure of the tones or of the long
+record. The figures come from ``signoff run signoff/runab.toml`` (source: model against
+extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -379,52 +533,50 @@ come from ``signoff run signoff/runab.toml`` (source: model against extracted le
    * - Corner
      - UGF, transistors (MHz)
      - UGF, model (MHz)
-     - Slew rate, transistors (V/us)
+     - Slew rate rising, falling, transistors (V/us)
      - HD2, HD3 at 1 MHz (dBc)
      - HD2, HD3 at 5 MHz (dBc)
      - SFDR, model record at 5 MHz (dB)
    * - tt
-     - 40.3
-     - 40.1
-     - 37.3
-     - -75.8, -91.7
-     - -53.3, -60.2
-     - 53.4
+     - 97.9
+     - 95.5
+     - 63.9, 184.8
+     - -90.7, -103.4
+     - -75.4, -95.0
+     - 75.4
    * - ss_cold
-     - 44.9
-     - 43.0
-     - 34.0
-     - -75.9, -93.0
-     - -52.7, -59.0
-     - 52.7
+     - 99.2
+     - 98.2
+     - 61.5, 171.6
+     - -89.1, -104.0
+     - -73.6, -96.5
+     - 73.6
    * - ss_hot
-     - 33.0
-     - 32.7
-     - 33.7
-     - -74.0, -87.6
-     - -51.0, -56.3
-     - 51.0
+     - 81.7
+     - 79.2
+     - 62.0, 164.2
+     - -92.5, -98.3
+     - -73.2, -88.0
+     - 73.2
    * - ff_cold
-     - 49.9
-     - 49.7
-     - 41.7
-     - -76.5, -95.0
-     - -55.7, -65.0
-     - 55.7
+     - 118.3
+     - 116.2
+     - 65.9, 210.4
+     - -87.9, -108.5
+     - -74.9, -102.1
+     - not measured
 
-The harmonics at 1 and 5 MHz are those of the transistors and of the model alike, within
-0.01 dB, since the fit sets them there. Between the two tones the model's HD2 is 0.6 to 2.1 dB
-below the transistors' and its HD3 within 0.2 dB (design notes, Follower model). Against the
-whole port's thd bench at ss_hot (HD2 -73.2 dBc, HD3 -80.8 dBc) the model of the buffer alone
-gives HD2 0.8 dB low and HD3 6.8 dB low, the part that the mux adds.
+Where the fit holds, the harmonics at 1 and 5 MHz are those of the transistors and of the
+model alike, within 0.01 dB, since the fit sets them there. The model's 64-period record at
+5 MHz has its largest spur at HD2 (10 MHz), and its SFDR meets the stretch row's 66 dB with
+7.2 to 9.4 dB to spare at tt, ss_cold and ss_hot.
 
-The model's 64-period record at 5 MHz has its largest spur at HD2 (10 MHz) at every corner, and
-its SFDR lies 10 to 15 dB below the stretch row's 66 dB. The transistor buffer alone at 5 MHz
-gives the same HD2 and HD3 (``signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg
---corner tt,ss_cold,ss_hot,ff_cold --at frequency=5meg``, extracted leaves), so the circuit misses
-66 dB at 5 MHz by the same margin. The HD2 at 5 MHz comes from the tail node of the input pair,
-and a higher SFDR would take a unity-gain frequency about four times higher or much less
-capacitance on that node.
+At ff_cold the extracted core's HD2 rises by 12.9 dB from 1 to 5 MHz, less than in proportion
+to the frequency. The model's two HD2 terms stand in quadrature, so its HD2 rises by at least
+14 dB over the same span, and the fit stops 0.54 dB from both tones. The bench gives no SFDR
+there, and the stretch row stays open at ff_cold in ``signoff/pending``. The transistor op amp
+in the same bench gives HD2 of -74.9 dBc and HD3 of -102.1 dBc at 5 MHz at ff_cold, which
+would be an SFDR of 74.9 dB.
 
 Decoder logic
 -------------
@@ -482,10 +634,10 @@ loads between them are still the estimates of ``cells/runab.spice``.
      - Wiring capacitance (fF)
      - Row on the block alone, worst corner
    * - runab_opamp
-     - 157.7 x 67.2
-     - 10597
-     - 730
-     - phase margin 63.4 deg (at least 55), ff_cold
+     - 154.5 x 75.2
+     - 11611
+     - 713
+     - phase margin 63.5 deg (at least 55), ff_cold
    * - runab_mux
      - 29.6 x 86.7
      - 2566
@@ -510,8 +662,9 @@ loads between them are still the estimates of ``cells/runab.spice``.
      - pad leakage 0.18 nA (at most 100 nA), ff_cold at 85 C; capacitance 24.9 fF (at most
        80), ss_hot
 
-The input pair of the op amp is a common-centroid array with dummies, and its mirror is a
-common-centroid row of four two-finger units a side. The mux has one row a channel with
+The input pair of the op amp is a common-centroid array with dummies, and its mirror and the
+mirror's cascodes are two common-centroid rows of four two-finger units a side in the same
+columns. The mux has one row a channel with
 substrate ties between the channels, its inputs on the west edge and its output on the east
 edge, and no input or gate wire crosses the output or another channel's mid node. The bias
 mirror is interdigitated about its diode with dummies, and its pbias diode is the PCell and
@@ -534,7 +687,7 @@ of every N+ area to a substrate tie (LU.b) and the space beside a wide line. No 
 exists. The sign-off DRC runs the kit's full KLayout deck, which holds both rules, and the
 project writes no check of what the sign-off checks. The layout script draws to both rules by
 construction: in every leaf the ptap1 rails or rings lie at most 34.5 um apart (in the
-decoder, across its routing channel; 22.4 um in the op amp), so no point of an N+ area is more
+decoder, across its routing channel; 20.8 um in the op amp), so no point of an N+ area is more
 than 17.3 um from a tie, and wide metal is drawn at the kit's wide-line spacing.
 
 Plots

@@ -275,7 +275,9 @@ HD2 of the first model did not grow with frequency
    missed with 51.0 dB at ss_hot, and the transistors miss it by the same margin. Reaching it
    would take about 15 dB less HD2 at 5 MHz, that is a unity-gain frequency about four times
    higher or much less capacitance on the tail node. The second pole near 100 MHz rules out
-   the first within the supply current, so the row stays listed as missed.
+   the first within the supply current, so the row stayed listed as missed. That held for the
+   Miller core. The cascode-compensated core (Three attempts at the 5 MHz SFDR) moves the
+   second pole and takes the output's swing off pbias instead.
 
 Model test stalled with the tail term
    The first form of the tail term multiplied ``ddt`` of the common mode inside the limit, and
@@ -572,8 +574,8 @@ Core: upper dummies and metal spacing
 Mismatch
 --------
 
-The offset bench was run once with 30 fixed-seed samples at ss_hot and ff_cold as well as at
-tt (``signoff sim signoff/runab.toml offset --corner ss_hot,ff_cold``, and the offset row of
+On the Miller core, the offset bench was run once with 30 fixed-seed samples at ss_hot and
+ff_cold as well as at tt (``signoff sim signoff/runab.toml offset --corner ss_hot,ff_cold``, and the offset row of
 ``signoff run signoff/runab.toml`` at tt). The mean is the systematic part plus the sample mean
 of the draws. The schematic figures were taken before the layout existed.
 
@@ -599,6 +601,12 @@ of the draws. The schematic figures were taken before the layout existed.
 
 The extracted netlist holds one device a finger, each with its own mismatch draw, where the
 schematic holds one device a unit, so the same seed gives other draws on the two netlists.
+
+With the cascode-compensated core the offset sigma over 300 samples at tt is 1.72 mV on the
+extracted port (``make offset-300``), against 1.83 mV by hand from the kit's mismatch
+parameters (``make sizing``: 0.52 mV for the pair and 1.19 mV for the mirror a device, referred
+to the input, the mirror's share scaled by gm3/gm1). The mirror now carries 120 uA a side in
+the same 43 um² and sets most of the offset.
 
 The project row function_mismatch runs the whole port with 30 draws at tt. With the extracted
 core its worst settled error is 4.25 mV (sample 18, ``signoff sim signoff/runab.toml function
@@ -641,6 +649,47 @@ the first channel change, and the time from the edge until the pad stays within 
 The schematic figures were taken before the tail switch of the op amp was added. Nothing in
 the specification bounds either figure, so the datasheet gives both.
 
+The table above is the Miller core's. In the cascode-compensated core M6's gates hang on pbias
+through Rg6, and with their own capacitance they turn M6 on some 70 ns after M7 and MB0, once
+the first stage holds M5 (design review, R12). The pad rises by at most 23 mV above the level
+that the board holds, with 1 pF. It falls from there to in0 and undershoots it by up to
+0.11 V with 1 pF. The
+function bench prints the lowest point as enable_low_v. From ``signoff sim signoff/runab.toml
+function --corner tt,ss_cold,ss_hot,ff_cold --at cload=1p,7.5p,30p,100p --samples 0`` (the
+second half of ``make load-sweep``), extracted leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Pad peak on enable (V)
+     - Lowest pad on enable (V)
+     - Enable to 1 mV of in0 (ns)
+     - Select change to 1 mV (ns)
+   * - 1 pF
+     - 1.514 to 1.523
+     - 0.194 to 0.261
+     - 237 to 321
+     - 51 to 107
+   * - 7.5 pF
+     - 1.502 to 1.505
+     - 0.231 to 0.262
+     - 243 to 321
+     - 63 to 115
+   * - 30 pF
+     - 1.500 to 1.501
+     - 0.267 to 0.278
+     - 246 to 324
+     - 88 to 143
+   * - 100 pF
+     - 1.500
+     - 0.301
+     - 235 to 332
+     - 161 to 213
+
+Each range runs over the four corners. The peak is the 1.5 V that the board holds at the
+enable edge, plus at most 23 mV.
+
 Crossings
 ---------
 
@@ -648,6 +697,7 @@ Each block's shortest bench was run once at four crossings of the ranges with ``
 crossings``, which uses ``crossings/runab_crossings.toml`` (the sign-off configuration and four
 more corners), with the op amp core extracted from its layout. The disabled bench sets 85 C
 through its rows, so there only the process, supply and passives of the crossing apply.
+These runs were made on the Miller core and were not repeated on the cascode-compensated core.
 
 .. list-table::
    :header-rows: 1
@@ -877,16 +927,20 @@ the project.
      - caught by the row supply_current. On the schematic it gave 2.13 mA at tt. With the
        bias drawn, the shorter fingers no longer reach their wiring, pbias is pulled low and
        the extracted port draws 38.0 mA at tt (``signoff run signoff/runab.toml --only
-       faults``); LVS of the bias would refuse the same layout.
+       faults``), and 40.2 mA with the cascode-compensated core (``.ci/run``); LVS of the bias
+       would refuse the same layout.
    * - ``layout_pair_cross.patch``
      - in the lower row of the input pair the gate lines are swapped, so two units of M1 and
-       two of M2 trade gates
+       two of M2 trade gates (one of each in the cascode-compensated core, whose pair has two
+       units a side)
      - caught by LVS (``signoff run signoff/runab_opamp.toml``)
    * - ``compensation_cap_narrow.patch``
-     - Cc drawn 8 um wide instead of 36 um, in the schematic and the layout, so 0.43 pF
-     - caught by the row phase_margin (21.3 deg at ff_cold, 24.5 to 27.9 deg at the other
-       corners, ``signoff run signoff/runab.toml``). The fitted model moves with it, as
-       described under Follower model.
+     - Cc drawn 8 um wide instead of its full width, in the schematic and the layout (36 um on
+       the Miller core, 29 um on the cascode-compensated core)
+     - caught by the row phase_margin. On the Miller core 21.3 deg at ff_cold and 24.5 to
+       27.9 deg at the other corners; the fitted model moves with it, as described under
+       Follower model. On the cascode-compensated core 30.5 deg at ff_cold and up to 37.6 deg
+       at the other corners (``.ci/run``).
    * - ``logic_select_swapped.patch``
      - the decoder takes the select bits in the wrong order for channels 1 and 2
      - caught by the row logic_bench (28 failures, ``signoff run signoff/runab.toml``)

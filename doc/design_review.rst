@@ -127,8 +127,9 @@ core, whose figures are those of the runs named.
        because M6 conducted from pbias before the first stage held M5.
      - minor
      - M6's gates now hang on pbias through Rg6 (about 20 kOhm), so M6 turns on some 70 ns
-       after M7, once the first stage holds M5. The pad no longer rises on enable. It falls
-       from the level the board holds and undershoots in0 by at most 0.11 V.
+       after M7, once the first stage holds M5. On enable the pad now rises by at most 23 mV
+       (2.20 to 2.44 V before), falls from the level the board holds and undershoots in0 by at
+       most 0.11 V.
      - function bench (figures enable_peak_v, enable_low_v, enable_ns) at every corner, and
        over 1 to 100 pF in ``make load-sweep``
    * - R13
