@@ -364,8 +364,8 @@ def measure(folder, header, netlist):
                                                                          start)
         harmonic_miss = None
     except FitError as error:
-        # the loop figures stand without the harmonic terms; the figures of the tones and the record
-        # are left out, so their rows show as not measured at this corner
+        # the loop figures stand with the distortion terms at their start; the figures of the tones
+        # and the record are left out, so their rows show as not measured at this corner
         fitted, harmonic_miss = start, str(error)
     values.update(fitted)
 
