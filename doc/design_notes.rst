@@ -695,9 +695,9 @@ Crossings
 
 Each block's shortest bench was run once at four crossings of the ranges with ``make
 crossings``, which uses ``crossings/runab_crossings.toml`` (the sign-off configuration and four
-more corners), with the op amp core extracted from its layout. The disabled bench sets 85 C
-through its rows, so there only the process, supply and passives of the crossing apply.
-These runs were made on the Miller core and were not repeated on the cascode-compensated core.
+more corners), with every leaf extracted from its layout and the cascode-compensated core. The
+disabled bench sets 85 C through its rows, so there only the process, supply and passives of
+the crossing apply.
 
 .. list-table::
    :header-rows: 1
@@ -708,81 +708,86 @@ These runs were made on the Miller core and were not repeated on the cascode-com
      - ff, 3.0 V, 85 C, wcs
      - ss, 3.6 V, -40 C, bcs
    * - Isolation at 10 MHz
-     - 100.1 dB
-     - 95.3 dB
-     - 95.5 dB
-     - 100.0 dB
+     - 102.0 dB
+     - 97.6 dB
+     - 97.6 dB
+     - 102.0 dB
    * - Supply current, enabled
-     - 0.754 mA
-     - 0.744 mA
-     - 0.744 mA
-     - 0.754 mA
+     - 0.943 mA
+     - 0.931 mA
+     - 0.931 mA
+     - 0.943 mA
    * - Supply current, disabled
-     - 0.010 uA
+     - 0.005 uA
      - 0.009 uA
      - 0.009 uA
-     - 0.010 uA
+     - 0.005 uA
    * - Pad leakage, disabled
-     - 0.42 nA
-     - 2.19 nA
-     - 2.19 nA
-     - 0.42 nA
+     - 15.5 nA
+     - 24.0 nA
+     - 26.5 nA
+     - 14.3 nA
    * - Settled pad error
-     - 1.43 mV
-     - 1.21 mV
-     - 1.42 mV
-     - 1.22 mV
-   * - Pad peak on enable, settled to 1 mV
-     - 2.279 V, 291 ns
-     - 2.076 V, 273 ns
-     - 2.067 V, 290 ns
-     - 2.289 V, 287 ns
+     - 0.93 mV
+     - 0.50 mV
+     - 0.69 mV
+     - 0.72 mV
+   * - Pad on enable: peak, lowest, settled to 1 mV
+     - 1.503 V, 0.241 V, 267 ns
+     - 1.503 V, 0.247 V, 301 ns
+     - 1.502 V, 0.258 V, 285 ns
+     - 1.502 V, 0.230 V, 269 ns
    * - Select change: peak source current
-     - 176.8 uA
-     - 117.9 uA
-     - 119.6 uA
-     - 174.9 uA
+     - 145.3 uA
+     - 94.4 uA
+     - 96.2 uA
+     - 142.6 uA
    * - Select change: lowest mux_out
-     - 0.143 V
-     - 0.198 V
-     - 0.199 V
-     - 0.142 V
+     - 0.175 V
+     - 0.206 V
+     - 0.209 V
+     - 0.174 V
    * - Select change: outgoing source current
-     - 60.2 uA
-     - 34.6 uA
-     - 34.6 uA
-     - 60.3 uA
+     - 50.6 uA
+     - 29.6 uA
+     - 29.5 uA
+     - 50.7 uA
    * - Select change: uninvolved source current
-     - 2.24 uA
-     - 0.90 uA
-     - 0.90 uA
-     - 2.23 uA
+     - 1.13 uA
+     - 0.65 uA
+     - 0.65 uA
+     - 1.13 uA
+   * - Select change: pad below / above the levels
+     - 192 / 233 mV
+     - 148 / 244 mV
+     - 146 / 230 mV
+     - 194 / 258 mV
    * - DC gain, input at 0.3 / 0.9 / 1.5 V
-     - 71.9 / 78.4 / 80.2 dB
-     - 70.0 / 77.9 / 79.4 dB
-     - 70.0 / 77.9 / 79.4 dB
-     - 71.9 / 78.4 / 80.2 dB
+     - 77.3 / 82.5 / 84.7 dB
+     - 73.8 / 80.2 / 81.7 dB
+     - 73.8 / 80.2 / 81.7 dB
+     - 77.3 / 82.5 / 84.7 dB
    * - Phase margin, input at 0.9 V
-     - 75.3 deg
-     - 62.6 deg
-     - 73.5 deg
-     - 64.1 deg
+     - 73.2 deg
+     - 61.3 deg
+     - 70.2 deg
+     - 65.1 deg
    * - Unity-gain frequency, input at 0.9 V
-     - 45.4 MHz
-     - 37.5 MHz
-     - 34.6 MHz
-     - 47.7 MHz
+     - 98.9 MHz
+     - 96.3 MHz
+     - 83.6 MHz
+     - 114.7 MHz
    * - THD, centre at 0.8 / 0.9 / 1.0 V
-     - -73.0 / -74.4 / -75.5 dBc
-     - -73.6 / -74.2 / -73.2 dBc
-     - -72.6 / -73.0 / -72.0 dBc
-     - -74.0 / -75.6 / -76.7 dBc
+     - -81.8 / -83.0 / -84.5 dBc
+     - -85.4 / -83.7 / -81.4 dBc
+     - -85.3 / -83.6 / -81.2 dBc
+     - -82.6 / -83.8 / -85.3 dBc
 
 Every block works at the crossings and every row is met there, so no project row was added for
-them. The lowest phase margin comes with bcs passives, and the highest THD with fast MOS at
-85 C and wcs passives, with the tone centred at 1.0 V. An earlier run of the same command on
-the schematic, before the tail switch of the op amp was added, gave THD within 2.1 dB and
-phase margin within 1 deg of these.
+them. The lowest phase margin, 61.1 deg with the input at 0.3 V, comes with fast MOS at 3.0 V,
+85 C and bcs passives, which the four sign-off corners do not hold. The Miller core, run the
+same way before, gave THD of -72.0 to -76.7 dBc, phase margins of 62.6 to 75.3 deg and an
+enable peak of 2.07 to 2.29 V at the same crossings.
 
 Layout of the leaves
 --------------------

@@ -57,7 +57,7 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 
 Each of the six configurations in `signoff/` ends in SIGNOFF PASS: every leaf is DRC clean and LVS matched, and each planted fault is caught. The faults are a bias diode of the wrong width and a compensation capacitor drawn too narrow (both in schematic and layout, caught by the supply current and the phase margin), swapped select bits in the decoder RTL (logic bench), the pair's gate lines crossed in the op amp layout and a shunt drain left off its mid node in the mux layout (both by LVS). The one figure not met at every corner is the stretch row of the model's 5 MHz SFDR. The cascode-compensated core meets it with 73.2 dB or more at tt, ss_cold and ss_hot, but at ff_cold the model's harmonic fit cannot follow the extracted core's HD2 within its 0.5 dB bound, so the model gives no SFDR there, and `signoff/pending` lists the row with that reason. The transistor op amp gives HD2 of -74.9 dBc at 5 MHz at ff_cold.
 
-The datasheet (`doc/datasheet.rst`) gives every row at each corner, the error budget (offset from 30 and 300 samples beside the hand estimate, the distortion of the mux and of the buffer, noise from `.noise`), the compensation and the phase margin over 0.1 to 100 pF of load, the pad's excursions on enable and on a channel change, the model and the decoder. The design notes (`doc/design_notes.rst`) hold every design failure with its cause and fix, the three attempts at the 5 MHz SFDR, and the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the 5 MHz runs of the model and of the buffer. The crossings and those offset runs were taken on the earlier Miller core, as their sections say.
+The datasheet (`doc/datasheet.rst`) gives every row at each corner, the error budget (offset from 30 and 300 samples beside the hand estimate, the distortion of the mux and of the buffer, noise from `.noise`), the compensation and the phase margin over 0.1 to 100 pF of load, the pad's excursions on enable and on a channel change, the model and the decoder. The design notes (`doc/design_notes.rst`) hold every design failure with its cause and fix, the three attempts at the 5 MHz SFDR, and the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the 5 MHz runs of the model and of the buffer. The offset runs at ss_hot and ff_cold and the first 5 MHz runs were taken on the earlier Miller core, as their sections say.
 
 ![op amp core layout](doc/figures/runab_opamp_layout.png)
 
