@@ -295,7 +295,7 @@ The compensation fault moves the fitted model
    because the narrow Cc raises the loop gain at 10 MHz.
 
 Three attempts at the 5 MHz SFDR
--------------------------------
+--------------------------------
 
 The Miller core missed the stretch row sfdr_model with 51.0 dB at ss_hot, set by HD2 at 10 MHz,
 and the transistor buffer alone at 5 MHz gave the same HD2. Three attempts were made on the
@@ -429,14 +429,13 @@ Model fit of the cascode-compensated core
    At ff_cold the extracted core's HD2 rises by 12.9 dB from 1 to 5 MHz. The model's HD2 terms
    rise at least as the frequency (14 dB), because the common-mode term and the tail node's
    term stand in quadrature, so the fit stops at 0.54 dB from both tones against its bound of
-   0.5 dB. The schematic's HD2 rises by 15.0 dB there, and its fit holds. A low-pass on the
-   common mode of the common-mode term and a nonlinear input capacitance, each fitted as a
-   fifth term in a copy outside the project, did not reach the bound within 120 and 80
-   evaluations, and the loop
-   runs show the common-mode term flat from 0.5 to 10 MHz. The model bench now prints the loop
-   and slew figures when the harmonic fit misses, with a note, and leaves out the figures of
-   the tones and the record, so model_ugf is judged at every corner and sfdr_model shows as
-   not measured at ff_cold.
+   0.5 dB. The schematic's HD2 rises by 15.0 dB there, and its fit holds. A low-pass filter
+   in front of the common-mode term and a nonlinear input capacitance, each fitted as a fifth
+   term in a copy outside the project, did not reach the bound within 120 and 80 evaluations,
+   and the loop runs show the common-mode term flat from 0.5 to 10 MHz. The model bench now
+   prints the loop and slew figures when the harmonic fit misses, with a note, and leaves out
+   the figures of the tones and the record, so model_ugf is judged at every corner and
+   sfdr_model shows as not measured at ff_cold.
 
 Offset bench: bias check
    The offset bench's sanity flag (bias_sane, printed only) took the pair's vsg below 1.3 V and
