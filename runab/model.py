@@ -413,9 +413,7 @@ def measure(folder, header, netlist):
     if harmonic_miss:
         figures["ngspice_runs"] = bench.runs
         print(f"runab.model: {harmonic_miss}; no figures of the model's tones or record", file=sys.stderr)
-        (folder / "model.json").write_text(json.dumps(
-            {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": values, "harmonic_miss": harmonic_miss,
-             "figures": {name: float(value) for name, value in figures.items()}}, indent=2) + "\n")
+        write_summary(folder, values, figures, harmonic_miss)
         return figures
 
     (raw,) = bench.run("follower_tone", {**values, **tone_timing(RECORD)}, ["follower_tone.raw"])
@@ -441,9 +439,7 @@ def measure(folder, header, netlist):
     })
 
     # fitted values and curves for the plots
-    (folder / "model.json").write_text(json.dumps(
-        {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": values,
-         "figures": {name: float(value) for name, value in figures.items()}}, indent=2) + "\n")
+    write_summary(folder, values, figures)
     np.savez_compressed(
         folder / "model.npz",
         loop_frequency=frequency, loop_opamp=opamp_gain, loop_model=model_gain,
@@ -458,6 +454,14 @@ def measure(folder, header, netlist):
         record_dbc=levels(long_record, RECORD["periods"], SFDR_HARMONICS),
         record_bin_hz=RECORD["frequency"] / RECORD["periods"])
     return figures
+
+
+def write_summary(folder, values, figures, harmonic_miss=None):
+    summary = {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": values}
+    if harmonic_miss:
+        summary["harmonic_miss"] = harmonic_miss
+    summary["figures"] = {name: float(value) for name, value in figures.items()}
+    (folder / "model.json").write_text(json.dumps(summary, indent=2) + "\n")
 
 
 def levels(record, periods, highest):
