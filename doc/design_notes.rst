@@ -437,6 +437,13 @@ Model fit of the cascode-compensated core
    the figures of the tones and the record, so model_ugf is judged at every corner and
    sfdr_model shows as not measured at ff_cold.
 
+   The miss depends on small changes of the core. With Cc drawn 28 um square the extracted
+   core's HD2 rises by 13.1 dB from 1 to 5 MHz at ff_cold, the fit holds and the model gives
+   74.8 dB there, but the phase margin at ff_cold falls to 61.2 deg. With 30 and 31 um the fit
+   misses by 0.62 and 0.70 dB, at 66.2 and 68.5 deg (``signoff sim signoff/runab.toml model
+   loop --corner ff_cold`` on copies of the project, outside CI). Cc stays at 29 um, because a
+   smaller Cc would give up phase margin for the model's sake.
+
 Offset bench: bias check
    The offset bench's sanity flag (bias_sane, printed only) took the pair's vsg below 1.3 V and
    the supply below 1.0 mA. The new core runs its pair at 1.32 V and the port at 0.94 mA, so
