@@ -72,7 +72,7 @@ make
 
 `make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model, draws the five leaves into `build/gds/` and runs every testbench of the port at the typical corner with every leaf extracted, ending with its results table. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the offset row's 30 samples. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes 9 seconds of wall time and 12 CPU-minutes. `make layout` draws the leaves alone, and `make pictures` redraws their pictures in `doc/figures/`.
 
-`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME it took 12 minutes 41 seconds of wall time and 74 CPU-minutes on 8 cores, and 14 minutes 27 seconds and 83 CPU-minutes in a second run on a later commit that changed only documents and the model bench's summary file, against the 30 minutes that CI allows. The longest benches, by the seconds between the first and last file of their run folders summed over their runs, are the port's function bench (34 runs, 30 of them mismatch samples, 1344 s), the port's thd bench (12 runs, 1151 s), the decoder's break-before-make bench (4 runs, 930 s), the port's isolation bench (530 s) and the model bench (488 s). Those seconds are wall time with the configurations sharing the cores, so they overstate CPU time.
+`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME it took 12 minutes 41 seconds of wall time and 74 CPU-minutes on 8 cores, and 14 minutes 27 seconds and 83 CPU-minutes in a second run on a later commit that changed only documents, plots and the code writing the model bench's summary file, against the 30 minutes that CI allows. The longest benches, by the seconds between the first and last file of their run folders summed over their runs, are the port's function bench (34 runs, 30 of them mismatch samples, 1344 s), the port's thd bench (12 runs, 1151 s), the decoder's break-before-make bench (4 runs, 930 s), the port's isolation bench (530 s) and the model bench (488 s). Those seconds are wall time with the configurations sharing the cores, so they overstate CPU time.
 
 `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI. `make load-sweep` runs the loop bench over 0.1 to 100 pF of pad load and the function bench over 1 to 100 pF at every corner, and `make offset-300` the offset bench with 300 mismatch samples at tt; the datasheet records both. `make datasheet` runs the datasheet's own benches (noise, the mux and the buffer alone, the buffer at 5 MHz) through `datasheet/runab_datasheet.toml` and redraws its plots. `make logic` and `make flow` run the decoder RTL's testbench and its OpenROAD flow alone.
 
