@@ -10,8 +10,10 @@ TABLES = ROOT / "build" / "gmid"
 # currents at tt (A)
 REFERENCE = 10e-6
 UNIT = 20e-6
-TAIL = 12 * UNIT
-SECOND = 30 * UNIT
+TAIL_UNITS = 12
+SOURCE_UNITS = 30
+TAIL = TAIL_UNITS * UNIT
+SECOND = SOURCE_UNITS * UNIT
 
 # load seen at the op amp output: pad, clamps and wire
 PAD_LOAD = 7.5e-12
@@ -148,8 +150,8 @@ def main():
     second_cell = Device("M5 unit", "nmos", 0.5, SECOND / SECOND_UNITS, width=SECOND_UNIT)
     second = Device("M5", "nmos", 0.5, SECOND, width=SECOND_UNITS * SECOND_UNIT)
     source_unit = Device("P unit", "pmos", 2.0, UNIT, gm_id=6)
-    source = Device("M6", "pmos", 2.0, SECOND, width=round(SECOND / UNIT) * source_unit.width)
-    tail = Device("M7", "pmos", 2.0, TAIL, width=round(TAIL / UNIT) * source_unit.width)
+    source = Device("M6", "pmos", 2.0, SECOND, width=SOURCE_UNITS * source_unit.width)
+    tail = Device("M7", "pmos", 2.0, TAIL, width=TAIL_UNITS * source_unit.width)
     cascode_bias = Device("MB1", "nmos", 2.0, UNIT, width=2.0)
     diode = Device("N diode", "nmos", 2.0, REFERENCE, gm_id=8)
     mirror = Device("N mirror", "nmos", 2.0, 2 * REFERENCE, width=2 * diode.width)
@@ -161,8 +163,8 @@ def main():
         (cascode, f"{MIRROR_UNITS} x ({cascode_cell.ng} x {cascode_cell.width / cascode_cell.ng:.3f})"),
         (second, f"{SECOND_UNITS} x ({second_cell.ng} x {second_cell.width / second_cell.ng:.2f})"),
         (source_unit, "1 x ({ng} x {finger:.2f})"),
-        (source, f"{round(SECOND / UNIT)} x P unit"),
-        (tail, f"{round(TAIL / UNIT)} x P unit"),
+        (source, f"{SOURCE_UNITS} x P unit"),
+        (tail, f"{TAIL_UNITS} x P unit"),
         (cascode_bias, "1 x ({ng} x {finger:.2f})"),
         (diode, "1 x ({ng} x {finger:.2f})"),
         (mirror, "2 x N diode"),
@@ -211,8 +213,8 @@ def main():
         "XM1": (pair_unit, PAIR_UNITS), "XM2": (pair_unit, PAIR_UNITS),
         "XM3": (load_cell, MIRROR_UNITS), "XM4": (load_cell, MIRROR_UNITS),
         "XM3C": (cascode_cell, MIRROR_UNITS), "XM4C": (cascode_cell, MIRROR_UNITS),
-        "XM5": (second_cell, SECOND_UNITS), "XM6": (source_unit, round(SECOND / UNIT)),
-        "XM7": (source_unit, round(TAIL / UNIT)), "XMB0": (source_unit, 1), "XMB1": (cascode_bias, 1),
+        "XM5": (second_cell, SECOND_UNITS), "XM6": (source_unit, SOURCE_UNITS),
+        "XM7": (source_unit, TAIL_UNITS), "XMB0": (source_unit, 1), "XMB1": (cascode_bias, 1),
         "XMP": (source_unit, 1), "XMD": (diode, 1), "XMN1": (diode, 1), "XMN2": (diode, 1),
     }
     errors = check_cells(expected)
