@@ -6,7 +6,7 @@ CORES ?= $(shell nproc)
 BENCHES = thd loop offset isolation supply disabled function select logic model
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables sizing model typical layout pictures logic flow datasheet check test signoff corners-once crossings load-sweep offset-300 clean
+.PHONY: all build tables sizing model typical layout pictures wiring logic flow datasheet check test signoff corners-once crossings load-sweep offset-300 clean
 
 all: build layout typical
 
@@ -34,15 +34,23 @@ typical:
 	signoff sim signoff/runab.toml offset --corner tt -j $(CORES) --out build/typical/offset
 	cat build/typical/spec/table.md build/typical/offset/spec/table.md
 
-# drawn leaves, one script each, and their pictures
+# drawn leaves, one script each, then the macro that places and wires them, with its LEF
 LEAVES = $(basename $(notdir $(wildcard layout/runab_*.py)))
 
-layout: $(LEAVES:%=build/gds/%.gds)
+layout: $(LEAVES:%=build/gds/%.gds) build/gds/runab.gds
 
-pictures: $(LEAVES:%=doc/figures/%_layout.png)
+pictures: $(LEAVES:%=doc/figures/%_layout.png) doc/figures/runab_layout.png
 
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcell.py
 	$(PYTHON) $<
+
+build/gds/runab.gds: layout/runab.py layout/draw.py $(LEAVES:%=build/gds/%.gds)
+	$(PYTHON) $<
+
+# wiring capacitance of the nets between the leaves, from the macro extracted flat
+wiring: layout
+	signoff extract signoff/runab.toml runab $(LEAVES)
+	$(PYTHON) scripts/wiring.py
 
 doc/figures/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@

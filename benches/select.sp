@@ -2,6 +2,7 @@ select bench: every one-bit and two-bit select change, with skew between sel0 an
 
 .include $ROOT/cells/runab.spice
 .include $ROOT/benches/include/reference.spice
+.include $ROOT/benches/include/gap_thresholds.spice
 
 * supply and control pins
 * the channel sequence 0-1-0-2-0-3-0-3-1-2-1-2-1-3-2-3-0 changes every 500 ns from 600 ns on
@@ -37,7 +38,15 @@ Vmid mid 0 1.5
 .control
 set num_threads=1
 save v(in0) v(in1) v(in2) v(in3) v(xdut.mux_out) v(pad)
+save v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3)
+save v(xdut.sh0) v(xdut.sh1) v(xdut.sh2) v(xdut.sh3)
 tran 0.2n 8.6u 0 1n
+
+* break-before-make of the decoder on the mux, from the switch drives as wired in the port
+foreach drive gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 sh0 sh1 sh2 sh3
+  let $drive = v(xdut.$drive)
+end
+.include $ROOT/benches/include/gap.control
 
 * source currents in uA
 let i0 = abs(0.3 - v(in0)) / 2k * 1e6

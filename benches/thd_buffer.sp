@@ -9,13 +9,15 @@ Xref iref vdd vdd_ref vss bench_iref
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 
-* bias, follower and pad stage, with the wire loads of the port
+* bias, follower and pad stage
 Xbias iref pbias pd pdb vdd vss runab_bias
 Xamp inp out out pbias pd vdd vss runab_opamp
 Xpad out pad vdd vss runab_pad
-XCinp inp vss cparasitic c=40f
-XCout out vss cparasitic c=60f
-XCbias pbias vss cparasitic c=20f
+* wiring of the macro outside the op amp, bias and pad stage, from its flat extraction
+* (signoff run signoff/runab_port.toml, pex, read by make wiring)
+XCinp inp vss cparasitic c=23.1f
+XCout out vss cparasitic c=2.7f
+XCbias pbias vss cparasitic c=16.3f
 
 .param centre=0.9 frequency=1meg
 V1 src1 0 dc {centre} ac 1 sin({centre} 0.5 {frequency})

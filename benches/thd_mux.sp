@@ -22,9 +22,10 @@ Vsel1 sel1 0 0
 Xctrl sel1 sel0 en gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 sh0 sh1 sh2 sh3 pd pdb vdd vss runab_ctrl
 Xmux in0 in1 in2 in3 mux_out gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 sh0 sh1 sh2 sh3 vdd vss runab_mux
 
-* buffer input load: the wire, and the follower's input capacitance taken as linear
-* (input_cap_ff of the thd_buffer bench at ss_hot, which includes the 40 fF wire)
-.param input_cap=0.24p
+* buffer input load: the follower's input capacitance taken as linear, with the macro's wiring
+* outside the mux (input_cap_ff of the thd_buffer bench at ss_hot, 128.0 fF, less the 22.1 fF
+* of wiring that the drawn mux carries itself)
+.param input_cap=0.106p
 XCmux mux_out vss cparasitic c={input_cap}
 
 .control

@@ -6,10 +6,4 @@ Xbias iref pbias pd pdb vdd vss runab_bias
 Xamp mux_out out out pbias pd vdd vss runab_opamp
 Xpad out pad vdd vss runab_pad
 
-* estimated wire loads
-* mux_out runs from the switch array to the pair, out to the pad stage
-XCmux mux_out vss cparasitic c=40f
-XCout out vss cparasitic c=60f
-XCbias pbias vss cparasitic c=20f
-
 .ends runab

@@ -149,3 +149,17 @@ def rail(tap, x0, x1, y):
     for row in (-0.4, 0.4):
         for k in range(count):
             cuts(VIA1, x0 - 0.25 + 0.24 + k * 0.48, y + row)
+
+
+def ring(tap, x0, y0, x1, y1, gap=0.0):
+    # four bars of the tap, the side bars between the full-width top and bottom bars; a gap keeps
+    # the side bars' contacts clear of the end contacts of the top and bottom bars
+    width, height = x1 - x0, y1 - y0
+    across = pcell(f"{tap}_across", tap, w="1u", l=f"{width:.3f}u")
+    side = pcell(f"{tap}_side", tap, w="1u", l=f"{height - 2 - 2 * gap:.3f}u")
+    place(across, x1, y0, rotation=math.pi / 2)
+    place(across, x1, y1 - 1, rotation=math.pi / 2)
+    place(side, x0, y0 + 1 + gap)
+    place(side, x1 - 1, y0 + 1 + gap)
+    for bar in ((x0, y0, x1, y0 + 1), (x0, y1 - 1, x1, y1), (x0, y0, x0 + 1, y1), (x1 - 1, y0, x1, y1)):
+        rect(M1, *bar)

@@ -1,20 +1,7 @@
 import math
 
 import draw
-from draw import M1, M2, NWELL, TGO, VIA1, cuts, gate_contacts, label, pcell, place, rect, strips
-
-
-def ring(tap, x0, y0, x1, y1):
-    # four bars of the tap, the side bars butting between the full-width top and bottom bars
-    width, height = x1 - x0, y1 - y0
-    across = pcell(f"{tap}_across", tap, w="1u", l=f"{width:.3f}u")
-    side = pcell(f"{tap}_side", tap, w="1u", l=f"{height - 2:.3f}u")
-    place(across, x1, y0, rotation=math.pi / 2)
-    place(across, x1, y1 - 1, rotation=math.pi / 2)
-    place(side, x0, y0 + 1)
-    place(side, x1 - 1, y0 + 1)
-    for bar in ((x0, y0, x1, y0 + 1), (x0, y1 - 1, x1, y1), (x0, y0, x0 + 1, y1), (x1 - 1, y0, x1, y1)):
-        rect(M1, *bar)
+from draw import M1, M2, NWELL, TGO, VIA1, cuts, gate_contacts, label, pcell, place, rect, ring, strips
 
 
 def clamp(cell, x, y, rail_y):
