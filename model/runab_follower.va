@@ -27,6 +27,9 @@ module runab_follower(inp, inn, out);
     parameter real k3 = 0;
     parameter real ctail = 0 from [0:inf);
 
+    // input error against the common mode squared, whose HD2 the loop leaves flat in frequency
+    parameter real e2 = 0;
+
     // limit shape, from the tanh of a pair in weak inversion (0) towards a square-law pair (5/24);
     // below 0 it lumps the cubic of the stages after the pair into the limit
     parameter real a3 = 0 from (-1:inf);
@@ -55,7 +58,7 @@ module runab_follower(inp, inn, out);
         itail = imax * (1 + k2 * vcm + k3 * vcm * vcm) - 2 * gm1 * (common - V(tail));
 
         // the cubic term of the pair's limit is a3 - 1/3 of the drive's cube
-        drive = gm1 * V(inp, inn) / imax;
+        drive = gm1 * (V(inp, inn) + e2 * vcm * vcm) / imax;
         i1 = itail * tanh(drive + a3 * drive * drive * drive);
         I(first) <+ V(first) / r1 + c1 * ddt(V(first)) - i1;
 

@@ -58,7 +58,7 @@ TONES = (TONE, UPPER_TONE)
 
 TONE_HARMONICS = 9
 HARMONIC_TOLERANCE_DB = 0.5
-HARMONIC_EVALUATIONS = 60
+HARMONIC_EVALUATIONS = 100
 
 # the tail node's capacitance at the start of the harmonic fit, where the fits have landed
 CTAIL_START = 0.1e-12
@@ -222,11 +222,11 @@ def fit_swing(difference, output, dc_gain):
 
 
 def parameters(loop, swing, slew):
-    """Model parameters before the slew and harmonic fits refine imax, k2, k3, ctail and a3."""
+    """Model parameters before the tones set e2 and the fits refine imax, k2, k3, ctail and a3."""
     gm1 = 2 * np.pi * loop["dc_gain"] * loop["pole1"] * COMPENSATION
     return {"gm1": gm1, "imax": slew * COMPENSATION, "r1": loop["dc_gain"] / gm1, "c1": COMPENSATION,
             "f2": loop["pole2"], "vmin": swing["vmin"], "vmax": swing["vmax"], "vsoft": KNEE,
-            "vcm0": CENTRE, "k2": 0.0, "k3": 0.0, "ctail": 0.0, "a3": 0.0}
+            "vcm0": CENTRE, "k2": 0.0, "k3": 0.0, "ctail": 0.0, "a3": 0.0, "e2": 0.0}
 
 
 def fit_slew(bench, values, target):
@@ -265,12 +265,26 @@ def tail_capacitance(rise, fall, compensation=COMPENSATION):
     return 2 * compensation * (fall - rise) / (fall + rise)
 
 
+def flat_term(targets):
+    """e2 (1/V) that gives the flat share of the op amp's HD2 at the two TONES.
+
+    The common-mode terms give HD2 in proportion to frequency, in quadrature with e2's, so the
+    two levels split into the rising share and the flat one. A rise of a whole ratio or more
+    leaves no flat share.
+    """
+    low, high = (10 ** (target[0]["hd2_dbc"] / 20) for target in targets)
+    ratio = UPPER_TONE["frequency"] / TONE["frequency"]
+    rising = np.sqrt(max(high ** 2 - low ** 2, 0.0) / (ratio ** 2 - 1))
+    return 2 * np.sqrt(max(low ** 2 - rising ** 2, 0.0)) / AMPLITUDE
+
+
 def fit_harmonics(bench, values, targets, start):
     """k2, k3, ctail and a3 that give the model the op amp's HD2 and HD3 at each of the TONES.
 
     A level fixes k2 and k3 only up to their sign, so each stays on the side of its start, which
     the loop runs at the tone's ends measure on gm1 of the op amp. ctail stays positive, and a3
     between -SHAPE_LIMIT and SHAPE_LIMIT. ctail is fitted in pF, on the scale of the other three.
+    e2 stays as flat_term sets it from the same targets.
     """
     evaluations = {}
 
@@ -358,6 +372,7 @@ def measure(folder, header, netlist):
     # the output stage sets the rising slew of the cascode-compensated core, so the slew rates no
     # longer measure the tail node
     ctail_slew = tail_capacitance(*opamp_slew)
+    values["e2"] = flat_term((opamp_tone, opamp_upper))
     start = {"k2": k2_loop, "k3": k3_loop, "ctail": CTAIL_START, "a3": 0.0}
     try:
         fitted, (model_tone, model_upper), harmonic_runs = fit_harmonics(bench, values, (opamp_tone, opamp_upper),
@@ -402,6 +417,7 @@ def measure(folder, header, netlist):
         "vmax_v": values["vmax"],
         "k2_per_v": values["k2"],
         "k3_per_v2": values["k3"],
+        "e2_per_v": values["e2"],
         "k2_loop_per_v": k2_loop,
         "k3_loop_per_v2": k3_loop,
         "ctail_pf": values["ctail"] * 1e12,

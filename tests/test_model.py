@@ -175,9 +175,10 @@ def test_upper_tone_harmonics():
 
 
 def fake_harmonics(bench, template, values, tone):
-    # HD2 from the common mode in quadrature with the tail's share, HD3 from k3 and the limit
+    # HD2 from the common mode in quadrature with the tail's and the flat shares, HD3 from k3 and the limit
     f = tone["frequency"] / 1e6
-    hd2 = abs(1j * values["k2"] * 5e-3 * f + values["ctail"] * 1e12 * 1.5e-3 * f ** 2)
+    hd2 = abs(1j * values["k2"] * 5e-3 * f + values["ctail"] * 1e12 * 1.5e-3 * f ** 2
+              + values.get("e2", 0.0) * model.AMPLITUDE / 2)
     hd3 = abs(values["k3"] * 1.5e-3 * f - (1 / 3 - values["a3"]) * 1.5e-5 * f ** 3)
     return {"hd2_dbc": 20 * np.log10(hd2), "hd3_dbc": 20 * np.log10(hd3)}, None
 
@@ -197,6 +198,30 @@ def test_harmonic_fit_recovers_terms(monkeypatch):
     assert fitted["a3"] == pytest.approx(0.15, rel=1e-2)
     assert figures[1][0]["hd2_dbc"] == pytest.approx(targets[1][0]["hd2_dbc"], abs=0.01)
     assert runs <= len(model.TONES) * model.HARMONIC_EVALUATIONS
+
+
+def test_flat_term():
+    targets = fake_targets(k2=0.025, k3=-0.022, ctail=0.0, a3=0.15, e2=6e-4)
+    assert model.flat_term(targets) == pytest.approx(6e-4, rel=1e-6)
+    targets = fake_targets(k2=0.025, k3=-0.022, ctail=0.14e-12, a3=0.15)
+    assert model.flat_term(targets) == 0.0
+
+
+def test_harmonic_fit_with_a_flat_share(monkeypatch):
+    # HD2 rises less than the tones' ratio, which k2 and ctail alone cannot give
+    monkeypatch.setattr(model, "tone_harmonics", fake_harmonics)
+    # with no tail share the fit walks ctail down to its bound of zero, which takes about 120 evaluations
+    monkeypatch.setattr(model, "HARMONIC_EVALUATIONS", 200)
+    targets = fake_targets(k2=0.025, k3=-0.022, ctail=0.0, a3=0.15, e2=6e-4)
+    start = {"k2": 0.02, "k3": -0.03, "ctail": 0.3e-12, "a3": 0.0}
+    with pytest.raises(model.FitError):
+        model.fit_harmonics(None, {}, targets, start)
+    fitted, figures, runs = model.fit_harmonics(None, {"e2": model.flat_term(targets)}, targets, start)
+    assert fitted["k3"] == pytest.approx(-0.022, rel=1e-2)
+    assert fitted["a3"] == pytest.approx(0.15, rel=1e-2)
+    for figure, target in zip(figures, targets):
+        assert figure[0]["hd2_dbc"] == pytest.approx(target[0]["hd2_dbc"], abs=0.05)
+        assert figure[0]["hd3_dbc"] == pytest.approx(target[0]["hd3_dbc"], abs=0.05)
 
 
 def test_harmonic_fit_out_of_reach(monkeypatch):

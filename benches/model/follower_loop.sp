@@ -4,7 +4,7 @@ runab follower model open loop with the pad stage and load, two-run injection
 .include @netlist@
 
 .model follower runab_follower gm1=@gm1@ imax=@imax@ r1=@r1@ c1=@c1@ f2=@f2@
-+ vmin=@vmin@ vmax=@vmax@ vsoft=@vsoft@ vcm0=@vcm0@ k2=@k2@ k3=@k3@ ctail=@ctail@ a3=@a3@
++ vmin=@vmin@ vmax=@vmax@ vsoft=@vsoft@ vcm0=@vcm0@ k2=@k2@ k3=@k3@ ctail=@ctail@ a3=@a3@ e2=@e2@
 
 * supplies of the pad stage
 Vdd vdd 0 {vdd}
@@ -23,9 +23,10 @@ Cload pad 0 7.5p
 Rload pad board 100k
 Vboard board 0 1.5
 
-* estimated wire loads
-XCinp inp vss cparasitic c=40f
-XCout fb_drv vss cparasitic c=60f
+* wiring of the macro outside the op amp, bias and pad stage, from its flat extraction
+* (signoff run signoff/runab_port.toml, pex, read by make wiring)
+XCinp inp vss cparasitic c=23.1f
+XCout fb_drv vss cparasitic c=2.7f
 
 * loop break between out and inn
 Vinj fb_in fb_drv dc 0 ac 1

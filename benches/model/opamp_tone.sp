@@ -26,10 +26,11 @@ Cload pad 0 7.5p
 Rload pad board 100k
 Vboard board 0 1.5
 
-* estimated wire loads
-XCinp inp vss cparasitic c=40f
-XCout out vss cparasitic c=60f
-XCbias pbias vss cparasitic c=20f
+* wiring of the macro outside the op amp, bias and pad stage, from its flat extraction
+* (signoff run signoff/runab_port.toml, pex, read by make wiring)
+XCinp inp vss cparasitic c=23.1f
+XCout out vss cparasitic c=2.7f
+XCbias pbias vss cparasitic c=16.3f
 
 .control
 set num_threads=1
