@@ -44,7 +44,7 @@ pictures: $(LEAVES:%=doc/figures/%_layout.png) doc/figures/runab_layout.png
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcell.py
 	$(PYTHON) $<
 
-build/gds/runab.gds: layout/runab.py layout/draw.py $(LEAVES:%=build/gds/%.gds)
+build/gds/runab.gds: layout/runab.py layout/draw.py layout/pcell.py $(LEAVES:%=build/gds/%.gds)
 	$(PYTHON) $<
 
 # wiring capacitance of the nets between the leaves, from the macro extracted flat

@@ -10,7 +10,7 @@ resistor, and gate-off clamps sit on the pad. A mirror fed from a 10 uA referenc
 op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make
 switch drives and the buffer's power-down. Every transistor is sg13_hv MOS on IHP SG13G2, Cc
 is a cap_cmim, the series and bias resistors are rppd, and the resistor on M6's gates is
-rhigh.
+rhigh. The port is one drawn macro, 215.5 x 238.5 um, with its LEF.
 
 .. code-block:: text
 
@@ -77,11 +77,14 @@ Results
 -------
 
 The figures of this table come from ``signoff run signoff/runab.toml`` as ``make check`` runs
-it in ``.ci/run`` on a fresh clone. Every leaf (mux, decoder, bias, op amp core and pad stage)
-is simulated as extracted from its own layout, with estimated wire loads between the leaves
-(source: extracted leaves). The model rows simulate the fitted model, whose parameters come
-from runs of the extracted leaves at the same corner (source: model). The disabled rows are
-taken at 85 C at every corner.
+it in ``.ci/run`` on a fresh clone. The benches of the whole port (THD, isolation, supply,
+disabled, function and select) simulate the macro extracted flat, wiring between the leaves
+included (source: extracted macro). The gain and phase margin break the follower's loop, so
+their bench simulates the op amp, the bias and the pad stage extracted from their own
+layouts, with the wiring of the macro outside them added as capacitors of the values that its
+flat extraction gives (source: extracted leaves, see Layout). The model rows simulate the
+fitted model, whose parameters come from runs of the same extracted leaves at the same corner
+(source: model). The disabled rows are taken at 85 C at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -94,22 +97,22 @@ taken at 85 C at every corner.
      - ff_cold
    * - THD, 1 Vpp at 1 MHz centred at 0.9 V (dBc)
      - -60
-     - -86.6
-     - -86.2
-     - -82.3
-     - -84.1
+     - -86.3
+     - -86.0
+     - -83.4
+     - -84.0
    * - THD, centred at 0.8 V (dBc)
      - -60
-     - -84.8
-     - -85.0
-     - -85.9
-     - -82.4
+     - -84.4
+     - -84.4
+     - -86.1
+     - -82.3
    * - THD, centred at 1.0 V (dBc)
      - -60
-     - -86.1
-     - -84.0
-     - -78.8
-     - -85.8
+     - -86.3
+     - -84.7
+     - -79.9
+     - -85.7
    * - open-loop DC gain, input at 0.9 V (dB)
      - 66
      - 82.2
@@ -131,8 +134,8 @@ taken at 85 C at every corner.
    * - follower phase margin on the load (deg)
      - 55
      - 68.5
-     - 73.0
-     - 72.5
+     - 73.1
+     - 72.6
      - 63.7
    * - off-channel isolation at 10 MHz (dB)
      - 60
@@ -155,33 +158,38 @@ taken at 85 C at every corner.
    * - pad leakage, disabled, 85 C (nA)
      - 100
      - 19.3
-     - 12.3
-     - 12.3
-     - 27.2
+     - 12.4
+     - 12.4
+     - 27.1
    * - settled pad error, each channel in turn (mV)
      - 10
      - 0.73
      - 0.96
      - 0.86
      - 0.60
+   * - break-before-make gap on a select change (ns)
+     - 0
+     - 32.0
+     - 39.0
+     - 49.6
+     - 19.4
    * - model unity-gain frequency against the transistors (%)
      - 15
-     - 2.45
-     - 1.06
+     - 2.48
+     - 1.11
      - 3.08
-     - 1.75
+     - 1.82
    * - model SFDR, 1 Vpp at 5 MHz (dB, stretch)
      - 66
      - 75.4
      - 73.6
      - 73.2
-     - not measured
+     - 75.0
 
 The input offset sigma over 30 fixed-seed mismatch samples at tt is 1.47 mV against a
 limit of 3 mV, and the worst settled pad error over 30 samples of the whole port at tt is
-5.29 mV (sample 23) against 10 mV. The stretch row for THD (-70 dBc) is met at every corner.
-The stretch row for the model's SFDR is met at tt, ss_cold and ss_hot and not measured at
-ff_cold, for the reason given under Model.
+5.00 mV (sample 8) against 10 mV. Both stretch rows, THD (-70 dBc) and the model's SFDR
+(66 dB), are met at every corner.
 
 Error budget
 ------------
@@ -205,7 +213,8 @@ about 13 %, so ``make offset-300`` runs the same bench with 300 samples.
      - ``signoff run signoff/runab.toml``, extracted leaves
    * - 300 samples
      - 1.72
-     - ``make offset-300``, extracted leaves
+     - ``make offset-300``, extracted leaves with the estimated wire loads, before the macro
+       was drawn
    * - hand, from the kit's threshold mismatch
      - 1.83
      - ``make sizing``: 4.5 mV·um (pmos) and 7 mV·um (nmos) a device, the mirror's share
@@ -219,17 +228,19 @@ M4's.
 
 The settled pad error of the function bench adds the series resistor against the 100 kOhm
 load and the finite loop gain, and stays below 1.0 mV without mismatch at every corner. The
-worst of 30 mismatch samples is 5.29 mV.
+worst of 30 mismatch samples of the flat macro is 5.00 mV.
 
 Distortion
 ~~~~~~~~~~
 
 Each part was run alone at ss_hot, where the loop gain at 2 MHz is lowest, with the extracted
-leaves (``make datasheet``, which runs ``signoff sim datasheet/runab_datasheet.toml thd_mux
-thd_buffer --corner ss_hot``). The mux alone drives a linear load equal to the input
-capacitance of the follower, which the buffer run measures at 1 MHz as 147 fF with the wire
-load. The buffer alone is driven from the 2 kOhm source straight into its input. The whole
-port is the thd bench of ``signoff run signoff/runab.toml``.
+leaves and the macro's wiring (``make datasheet``, which runs ``signoff sim
+datasheet/runab_datasheet.toml thd_mux thd_buffer --corner ss_hot``). The mux alone drives a
+linear load equal to the input capacitance of the follower, which the buffer run measures at
+1 MHz as 128.0 fF with the macro's wiring on mux_out, less the 22.1 fF of that wiring that the
+drawn mux carries itself. The buffer alone is driven from the 2 kOhm source straight into its
+input. The whole port is the thd bench of ``signoff run signoff/runab.toml`` on the flat
+macro.
 
 .. list-table::
    :header-rows: 1
@@ -239,33 +250,34 @@ port is the thd bench of ``signoff run signoff/runab.toml``.
      - HD3 (dBc)
      - THD (dBc)
    * - mux alone, at mux_out
-     - -83.2
-     - -86.1
-     - -81.2
+     - -90.5
+     - -88.1
+     - -85.7
    * - buffer alone, at the pad
      - -92.5
      - -98.3
      - -91.5
    * - shares added as amplitudes
-     - -80.7
-     - -84.2
-     - -79.1
+     - -85.4
+     - -85.8
+     - -82.6
    * - whole port, at the pad
-     - -85.7
-     - -85.3
-     - -82.3
+     - -87.4
+     - -85.8
+     - -83.4
 
 With the cascode-compensated core the mux carries most of the distortion, and the buffer
-alone lies 10 dB below it. The whole port is 3.2 dB better than the sum of the shares, so the
-terms are not in phase. The plan budgeted -76 dBc for the mux and -70 dBc for the buffer. The
-pad stage is inside the buffer's run.
+alone lies 6 dB below it. The whole port is 0.8 dB better than the sum of the shares, so the
+terms are not quite in phase. The plan budgeted -76 dBc for the mux and -70 dBc for the
+buffer. The pad stage is inside the buffer's run.
 
 The mux's own configuration loads the mux with the follower itself rather than with a linear
 capacitance, so the pair's input capacitance moves with the signal there. That row, mux_thd,
-gives -76.7 dBc at ss_hot (HD2 -77.5 dBc, HD3 -85.1 dBc) and -80.0 to -87.0 dBc at the other
+gives -81.4 dBc at ss_hot (HD2 -83.0 dBc, HD3 -87.1 dBc) and -85.2 to -90.9 dBc at the other
 corners against the mux's budget of -76 dBc (``signoff run signoff/runab_mux.toml``, extracted
-mux, follower on its schematic). The 4.5 dB between the two mux figures is the share of the
-follower's nonlinear input capacitance, which the whole port's thd bench contains as well.
+mux, follower on its schematic, the macro's wiring outside the mux as capacitors). The 4.3 dB
+between the two mux figures is the share of the follower's nonlinear input capacitance, which
+the whole port's thd bench contains as well.
 
 Noise
 ~~~~~
@@ -273,7 +285,7 @@ Noise
 Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its
 devices are silent in a transient run. The noise bench selects in1, drives it from 2 kOhm and
 refers the noise at the loaded pad to the source (``make datasheet``, which runs ``signoff sim
-datasheet/runab_datasheet.toml noise`` at the four corners, extracted leaves). The same bench
+datasheet/runab_datasheet.toml noise`` at the four corners, extracted macro). The same bench
 checks that the rppd resistors make thermal noise. A lone rppd of about 1.1 kOhm gives
 1.000 to 1.001 times the density of an ideal resistor of the same value at every corner.
 
@@ -343,7 +355,9 @@ Load range
 
 ``make load-sweep`` runs the loop bench with the pad loaded by 0.1 to 100 pF in parallel with
 the 100 kOhm, at the four corners and the three input levels of the loop bench, extracted
-leaves. The table gives the phase margin with the input at 0.9 V.
+leaves with the estimated wire loads, before the macro was drawn. At 7.5 pF the macro's wiring
+leaves the phase margin within 0.1 deg of the table (Results). The table gives the phase
+margin with the input at 0.9 V.
 
 .. list-table::
    :header-rows: 1
@@ -405,9 +419,12 @@ Enable and channel changes
 While the port is disabled the board load holds the pad at 1.5 V. On enable M6's gates follow
 pbias through Rg6, so M6 turns on after the first stage holds M5, and the pad falls from
 1.5 V to in0 (0.3 V), after rising by at most 5 mV with 7.5 pF and 23 mV with 1 pF. It
-undershoots in0 by up to 0.11 V with a light load. A channel change in the function bench moves the pad by 0.4 V. The figures at 7.5 pF
-come from the function bench in ``signoff run signoff/runab.toml``, and those over the load
-from ``make load-sweep``, extracted leaves.
+undershoots in0 by up to 0.11 V with a light load. A channel change in the function bench
+moves the pad by 0.4 V. The figures at 7.5 pF come from the function bench in ``signoff run
+signoff/runab.toml`` on the flat macro, each beside the figure of the leaves extracted one by
+one with estimated wire loads that it replaces (the same bench before the macro was drawn).
+Those over the load come from ``make load-sweep`` on the leaves extracted one by one, before
+the macro was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -418,25 +435,27 @@ from ``make load-sweep``, extracted leaves.
      - Enable to 1 mV of in0 (ns)
      - Select change to 1 mV of the new input (ns)
    * - tt
-     - 1.502
-     - 0.243
-     - 275
-     - 86
+     - 1.502 (1.502)
+     - 0.242 (0.243)
+     - 277 (275)
+     - 87 (86)
    * - ss_cold
-     - 1.503
-     - 0.239
-     - 271
-     - 89
+     - 1.503 (1.503)
+     - 0.238 (0.239)
+     - 273 (271)
+     - 90 (89)
    * - ss_hot
-     - 1.502
-     - 0.262
-     - 321
-     - 115
+     - 1.502 (1.502)
+     - 0.261 (0.262)
+     - 323 (321)
+     - 116 (115)
    * - ff_cold
-     - 1.505
-     - 0.231
-     - 243
-     - 63
+     - 1.505 (1.505)
+     - 0.230 (0.231)
+     - 245 (243)
+     - 63 (63)
+
+The figure in brackets is that of the leaves extracted one by one.
 
 .. list-table::
    :header-rows: 1
@@ -482,46 +501,90 @@ rising slew and the first stage has to recover from it. Downward changes do not 
      - Above the higher level (mV)
      - Pad range during changes (V)
    * - tt
-     - 167
-     - 255
-     - 0.196 to 1.734
+     - 183 (167)
+     - 257 (255)
+     - 0.187 to 1.734 (0.196 to 1.734)
    * - ss_cold
-     - 168
-     - 225
-     - 0.185 to 1.725
+     - 189 (168)
+     - 225 (225)
+     - 0.176 to 1.725 (0.185 to 1.725)
    * - ss_hot
-     - 136
-     - 252
-     - 0.217 to 1.742
+     - 155 (136)
+     - 253 (252)
+     - 0.208 to 1.743 (0.217 to 1.742)
    * - ff_cold
-     - 217
-     - 247
-     - 0.159 to 1.727
+     - 231 (217)
+     - 249 (247)
+     - 0.151 to 1.727 (0.159 to 1.727)
 
-The break-before-make order of the switch drives is judged by the select bench, which runs
-every one-bit and two-bit select change. At every corner the peak current in any source
-resistor stays at or below 146 uA and mux_out stays at or above 0.16 V during a change. The
-decoder's own configuration times the edges of the drawn decoder on the drawn mux: the
-smallest break-before-make gap over every change is 19.0 ns at ff_cold, 31.5 ns at tt,
-38.7 ns at ss_cold and 49.5 ns at ss_hot (``signoff run signoff/runab_ctrl.toml``, row
-ctrl_gap), where a switch counts as on once its gate is 0.4 V past the rail that turns it off.
+The figures come from the select bench in ``signoff run signoff/runab.toml`` on the flat
+macro, and those in brackets from the same bench on the leaves extracted one by one. On the
+macro the pad dips 14 to 21 mV further on an upward change. The estimate had put 40 fF on
+mux_out, where the macro's wiring between the leaves adds 1.0 fF, so the gate charge that
+lands on mux_out while it floats moves it further.
+
+The select bench also times the break-before-make order of the switch drives as the macro
+wires them, from the decoder's outputs at the mux's gates, where a switch counts as on once
+its gate is 0.4 V past the rail that turns it off. The decoder's own configuration times the
+drawn decoder on the drawn mux alone with a step of 0.25 ns against the select bench's 1 ns
+(``signoff run signoff/runab_ctrl.toml``, row ctrl_gap). At every corner the peak current in
+any source resistor stays at or below 133 uA and mux_out at or above 0.15 V during a change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest gap, flat macro (ns)
+     - Smallest gap, decoder on the mux alone (ns)
+     - Off-channel isolation at 10 MHz, flat macro (dB)
+     - Off-channel isolation, leaves extracted one by one (dB)
+   * - tt
+     - 32.0
+     - 31.5
+     - 99.6
+     - 99.6
+   * - ss_cold
+     - 39.0
+     - 38.7
+     - 101.3
+     - 101.3
+   * - ss_hot
+     - 49.6
+     - 49.5
+     - 96.9
+     - 96.9
+   * - ff_cold
+     - 19.4
+     - 19.0
+     - 103.0
+     - 103.0
+
+The isolation bench runs on the flat macro in ``signoff run signoff/runab.toml``. Its figures
+equal those of the leaves extracted one by one to 0.1 dB, because the off channel's path runs
+through the mux alone.
 
 Model
 -----
 
 The follower model (``model/runab_follower.va``, compiled with OpenVAF) is a tanh-limited
 transconductor into the first pole, a second pole and a smooth clamp between the fitted output
-limits. Three terms give it the distortion of the transistors. The tail current moves with
+limits. Four terms give it the distortion of the transistors. The tail current moves with
 the input common mode by a second-order and a third-order coefficient, which the loop does not
 suppress. A tail node follows the common mode and its capacitance takes C·dV/dt from the
-pair's current, which gives an HD2 that grows about as the square of the frequency. A cubic
-term in the limit sets its shape from a square-law pair through a pair in weak inversion to
-twice the tanh's cubic, which lumps in the cubic of the stages after the pair.
+pair's current, which gives an HD2 that grows about as the square of the frequency. An input
+error in the square of the common mode (e2) gives an HD2 that the loop leaves flat in
+frequency. A cubic term in the limit sets its shape from a square-law pair through a pair in
+weak inversion to twice the tanh's cubic, which lumps in the cubic of the stages after the
+pair.
 
 The model bench (``python3 -m runab.model``) runs the extracted op amp with its bias, pad stage
-and load at the corner that it is given. It fits the poles and DC gain from the loop gain, the
-current limit from a 0.3 to 1.5 V step, the output limits from a DC sweep, and the four
-distortion terms from a 1 MHz and a 5 MHz tone, then simulates the fitted model. Where the
+and load at the corner that it is given, with the macro's wiring outside those leaves as
+capacitors. It fits the poles and DC gain from the loop gain, the current limit from a 0.3 to
+1.5 V step, the output limits from a DC sweep, and the distortion terms from a 1 MHz and a
+5 MHz tone, then simulates the fitted model. e2 follows from the two HD2 levels alone: the
+common-mode terms give an HD2 that rises at least in proportion to the frequency, so where the
+transistors' HD2 rises by less from 1 to 5 MHz, the rest is a flat share, and elsewhere e2 is
+zero. The other four terms are fitted. Where the
 distortion terms cannot bring HD2 and HD3 within 0.5 dB of the transistors' at both tones,
 the bench still prints the loop and slew figures, and no figure of the tones or of the long
 record. The figures come from ``signoff run signoff/runab.toml`` (source: model against
@@ -538,45 +601,47 @@ extracted leaves).
      - HD2, HD3 at 5 MHz (dBc)
      - SFDR, model record at 5 MHz (dB)
    * - tt
-     - 97.9
+     - 98.0
      - 95.5
-     - 63.9, 184.8
+     - 64.3, 185.0
      - -90.7, -103.4
-     - -75.4, -95.0
+     - -75.3, -95.0
      - 75.4
    * - ss_cold
-     - 99.2
+     - 99.3
      - 98.2
-     - 61.5, 171.6
+     - 61.9, 171.9
      - -89.1, -104.0
      - -73.6, -96.5
      - 73.6
    * - ss_hot
      - 81.7
      - 79.2
-     - 62.0, 164.2
+     - 62.4, 164.7
      - -92.5, -98.3
-     - -73.2, -88.0
+     - -73.2, -87.9
      - 73.2
    * - ff_cold
-     - 118.3
-     - 116.2
-     - 65.9, 210.4
+     - 118.4
+     - 116.3
+     - 66.2, 210.8
      - -87.9, -108.5
-     - -74.9, -102.1
-     - not measured
+     - -75.0, -102.1
+     - 75.0
 
-Where the fit holds, the harmonics at 1 and 5 MHz are those of the transistors and of the
-model alike, within 0.01 dB, since the fit sets them there. The model's 64-period record at
-5 MHz has its largest spur at HD2 (10 MHz), and its SFDR meets the stretch row's 66 dB with
-7.2 to 9.4 dB to spare at tt, ss_cold and ss_hot.
+The fit holds at every corner, so the harmonics at 1 and 5 MHz are those of the transistors
+and of the model alike, within 0.01 dB, since the fit sets them there. The model's 64-period
+record at 5 MHz has its largest spur at HD2 (10 MHz), and its SFDR meets the stretch row's
+66 dB with 7.2 to 9.4 dB to spare.
 
-At ff_cold the extracted core's HD2 rises by 12.9 dB from 1 to 5 MHz, less than in proportion
-to the frequency. The model's two HD2 terms stand in quadrature, so its HD2 rises by at least
-14 dB over the same span, and the fit stops 0.54 dB from both tones. The bench gives no SFDR
-there, and the stretch row stays open at ff_cold in ``signoff/pending``. The transistor op amp
-in the same bench gives HD2 of -74.9 dBc and HD3 of -102.1 dBc at 5 MHz at ff_cold, which
-would be an SFDR of 74.9 dB.
+At tt, ss_cold and ss_hot the extracted core's HD2 rises by 15.4 to 19.3 dB from 1 to 5 MHz,
+and e2 is zero. At ff_cold it rises by only 12.9 dB, less than in proportion to the frequency,
+and e2 is 7.7e-5 /V; without it the fit stopped 0.54 dB from both tones and the model gave no
+SFDR there. e2 is a stand-in fitted to two tones, not the mechanism of the transistors. In
+DC sweeps at ff_cold, made once outside CI, the transistors' static HD2 is -114.5 dBc while
+e2 gives -94.3 dBc of the opposite sign, so below 1 MHz the model's HD2 at ff_cold levels off
+near -94 dBc where the transistors' keeps falling. The model's long records are read at
+5 MHz, where the fit holds.
 
 Decoder logic
 -------------
@@ -619,11 +684,103 @@ routing and antenna violations (run: ``signoff run signoff/runab.toml``, flow be
 Layout
 ------
 
+The port is drawn as one macro by ``layout/runab.py``, which reads the five leaves' GDS files,
+places them, draws straight wiring between them and writes the macro's LEF (CLASS BLOCK, every
+pin on its own metal, the rest under OBS). ``signoff run signoff/runab_port.toml`` finds it
+DRC clean and LVS matched against ``cells/runab.spice``, its LEF true of the layout, and its
+THD on the flat extraction -83.4 dBc at ss_hot, the worst corner, against -60 dBc.
+
+.. image:: figures/runab_layout.png
+
+The macro is 215.5 x 238.5 um (51397 um²). A vss ring on the outside and a vdd ring inside
+it, each 3 um wide, run in Metal3 on the north and south sides and in Metal4 on the west and
+east sides, with straps into every leaf. The decoder sits in the south-west corner inside a
+ring of ptap1 substrate ties, and the mux above it on the west edge, its gate inputs facing
+the decoder's outputs across a channel of Metal5 tracks, one a drive at a 1 um pitch. The op
+amp sits east of the mux at the height of its input, so mux_out is a 13 um Metal4 line
+straight from the mux's output column to the pair's inp column, clear of the switch drives
+and the inputs. The bias sits east of the decoder, outside the tie ring, with pbias on a
+Metal5 track west and a Metal4 column up into the op amp's pbias line. The pad stage sits in
+the op amp's corner above Cc, fed from out by a 2 um Metal4 line, and its 5 um Metal2 pad line
+leaves on the east edge. Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+   * - in0, in1, in2, in3
+     - west
+     - Metal2, 0.8 um
+   * - pad
+     - east
+     - Metal2, 5 um
+   * - sel1, sel0, en
+     - south
+     - Metal4, 0.3 um
+   * - iref
+     - south
+     - Metal4, 0.4 um
+   * - vss
+     - outer ring
+     - Metal3 and Metal4, 3 um
+   * - vdd
+     - inner ring
+     - Metal3 and Metal4, 3 um
+
+The flat extraction carries 2144 fF of wiring capacitance, against 1965 fF in the five leaves
+extracted alone. ``make wiring`` splits each net between the leaves into the part drawn in
+the leaves and the part that the macro adds. The benches that instantiate a leaf alone (loop,
+offset, thd_buffer and the model bench with the op amp, bias and pad stage extracted, and
+the mux's own benches) take the macro's wiring outside their leaves as capacitors of those
+values, in place of the estimates of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Flat macro (fF)
+     - Between the leaves (fF)
+     - Estimate replaced (fF)
+   * - mux_out
+     - 48.0
+     - 1.0
+     - 40
+   * - out
+     - 155.4
+     - 2.7
+     - 60
+   * - pbias
+     - 148.4
+     - 16.3
+     - 20
+   * - pd, pdb
+     - 65.0, 91.9
+     - 19.9, 23.7
+     - none
+   * - gn0 to gn3
+     - 40.4 to 79.2
+     - 2.8 to 6.3
+     - none
+   * - gp0 to gp3
+     - 68.9 to 81.5
+     - 3.8 to 6.6
+     - none
+   * - sh0 to sh3
+     - 36.6 to 65.1
+     - 4.1 to 6.1
+     - none
+
+The estimates stood for the wiring between the leaves, which the macro keeps short: mux_out
+and out gain 1.0 and 2.7 fF. pbias runs about 160 um from the bias to the op amp and gains
+16.3 fF, close to its estimate. The switch drives gain 2.8 to 6.6 fF in the channel, against
+33 to 75 fF of their own wiring inside the decoder and the mux.
+
 Each leaf is drawn by a gdstk script of its own under ``layout/`` from the kit's PCells and is
 signed off alone by ``signoff run signoff/runab_<leaf>.toml``: zero DRC errors, an LVS match,
 and its rows on the extracted block at every corner. Area and wiring capacitance are the
-figures of those runs in ``.ci/run``. The leaves are not yet placed as one macro, so the wire
-loads between them are still the estimates of ``cells/runab.spice``.
+figures of those runs in ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -642,7 +799,7 @@ loads between them are still the estimates of ``cells/runab.spice``.
      - 29.6 x 86.7
      - 2566
      - 177
-     - isolation 119.3 dB (at least 60), ss_hot; THD share -76.7 dBc (at most -76), ss_hot
+     - isolation 119.3 dB (at least 60), ss_hot; THD share -81.4 dBc (at most -76), ss_hot
    * - runab_ctrl
      - 85.4 x 107.5
      - 9183
@@ -653,7 +810,7 @@ loads between them are still the estimates of ``cells/runab.spice``.
      - 28.9 x 29.7
      - 858
      - 35
-     - disabled current 9 pA (at most 1 uA), ff_cold at 85 C; mirror current 21.4 uA (18 to
+     - disabled current 1.7 nA (at most 1 uA), ff_cold at 85 C; mirror current 21.4 uA (18 to
        22), ff_cold
    * - runab_pad
      - 27.0 x 12.8
@@ -688,12 +845,15 @@ exists. The sign-off DRC runs the kit's full KLayout deck, which holds both rule
 project writes no check of what the sign-off checks. The layout script draws to both rules by
 construction: in every leaf the ptap1 rails or rings lie at most 34.5 um apart (in the
 decoder, across its routing channel; 20.8 um in the op amp), so no point of an N+ area is more
-than 17.3 um from a tie, and wide metal is drawn at the kit's wide-line spacing.
+than 17.3 um from a tie, and wide metal is drawn at the kit's wide-line spacing. The macro
+adds no N+ area of its own.
 
 Plots
 -----
 
-The plots are made by ``make datasheet`` from the runs named above, with the extracted leaves.
+The plots are made by ``make datasheet`` from the runs named above: the THD over the corners
+on the flat macro, the loop gain on the extracted leaves with the macro's wiring, and the
+model's spectrum at ss_hot.
 
 .. image:: figures/runab_loop_gain.png
 

@@ -403,8 +403,9 @@ Attempt 3, cascode compensation with a linear pair and a quiet pbias
    Attempt 3 was kept and drawn. On the extracted core (``signoff run signoff/runab.toml``) every
    row holds at every corner, and the model's SFDR is 75.4 dB at tt, 73.6 dB at ss_cold and
    73.2 dB at ss_hot. At ff_cold the transistor buffer gives HD2 of -74.9 dBc at 5 MHz, but the
-   model bench gives no SFDR there (see Model fit of the cascode-compensated core), so the
-   stretch row stays in ``signoff/pending`` as open at that corner.
+   model bench gave no SFDR there (see Model fit of the cascode-compensated core), so the
+   stretch row stood in ``signoff/pending`` as open at that corner until the model took a flat
+   share of HD2 (see Flat share of HD2 at ff_cold), with which it gives 75.0 dB there.
 
 Cascode-compensated core: overshoot on upward changes
    The select bench now prints the pad's excursion beyond the two levels of every change. On
@@ -443,6 +444,38 @@ Model fit of the cascode-compensated core
    misses by 0.62 and 0.70 dB, at 66.2 and 68.5 deg (``signoff sim signoff/runab.toml model
    loop --corner ff_cold`` on copies of the project, outside CI). Cc stays at 29 um, because a
    smaller Cc would give up phase margin for the model's sake.
+
+Flat share of HD2 at ff_cold
+   The transistor tones of the model bench were rerun at ff_cold on copies of the bench's own
+   decks, outside CI, with reltol 1e-4, 1e-5 and 1e-6 at steps of 1, 0.5 and 0.25 ns, and once
+   with vntol 1e-9 and abstol 1e-15. HD2 moved by at most 0.011 dB and HD3 by at most 0.03 dB
+   (HD2 -87.88 dBc at 1 MHz and -74.95 dBc at 5 MHz throughout), and the rise of HD2 from 1 to
+   5 MHz stayed at 12.93 to 12.94 dB, so the miss is the model's and not the simulator's.
+
+   A second-order term after the dominant pole, inside the loop, was tried first in a copy of
+   the model; its HD2 rose by 14.05 dB from 1 to 5 MHz in phase with the common-mode term, so it
+   could not flatten the rise. An input error in the square of the common mode, e2·vcm², added
+   to the pair's drive, keeps an HD2 that the loop leaves flat (0.3 dB over the same span) and
+   stands in quadrature with the common-mode term. e2 therefore follows in closed form from the
+   two HD2 levels, with no fifth free parameter: the rising share grows fivefold from 1 to
+   5 MHz, and the rest of the 1 MHz level is flat. Where HD2 rises by the whole ratio or more,
+   as at tt, ss_cold and ss_hot, e2 is zero and the fit is the one before. At ff_cold e2 is
+   7.7e-5 /V and the fit holds within 0.01 dB, and the model gives an SFDR of 75.0 dB there
+   (``.ci/run``).
+
+   With e2 set, the fit at ff_cold needed 70 evaluations, because the tail capacitance's optimum
+   lies on its bound of zero and the fit creeps towards it after the harmonics already agree
+   within 0.02 dB. It may now take 100 evaluations instead of 60. The bound stays 0.5 dB. e2
+   freed as a fifth fitted parameter fitted exactly but took 77 evaluations (scratch fits once,
+   outside CI), so it is set from the levels instead. Keeping the fit's best point when the
+   evaluations run out was also tried and not kept, because the fit must converge.
+
+   e2 is a stand-in fitted to the two tones and not the transistors' mechanism. In DC sweeps
+   at ff_cold (the extracted core and the model with e2 of 7.6e-5 /V, once, outside CI), the
+   transistors' static HD2 is -114.5 dBc while the model's is -94.3 dBc of the opposite sign,
+   so below 1 MHz the model's HD2 levels off near -94 dBc where the transistors' keeps falling.
+   Between 1 and 5 MHz the model's HD2 phase runs from 61 to 81 deg against the transistors'
+   57 to 29 deg. The long record is read at 5 MHz, where the levels agree.
 
 Offset bench: bias check
    The offset bench's sanity flag (bias_sane, printed only) took the pair's vsg below 1.3 V and
@@ -487,7 +520,7 @@ A missed stretch row cannot stand under its own key
    ``signoff run`` fails a pending row under which nothing fails, and a missed stretch row
    fails nothing, so ``runab:spec:sfdr_model`` was refused in the first whole run. The row is
    kept in ``signoff/pending`` under the project's own key ``stretch:sfdr_model``, with its
-   best figure.
+   best figure, until the row was met at every corner.
 
 Budget check at the extremes
 ----------------------------
@@ -874,9 +907,10 @@ Benches: a measure window outside the run
    ngspice refused to index a one-point vector and the ``ac`` run hides the earlier plot.
 
 Mux: THD share at ss_hot
-   The mux alone gives -76.7 dBc at ss_hot against its budget of -76 dBc (-76.3 dBc on the
-   schematic), HD2 at -77.5 dBc and HD3 at -85.1 dBc, and -80.0 to -87.0 dBc at the other
-   corners. The second switch of each channel already has ``out`` on its inner strips, since
+   With the follower of the Miller core, the mux alone gave -76.7 dBc at ss_hot against its
+   budget of -76 dBc (-76.3 dBc on the schematic), HD2 at -77.5 dBc and HD3 at -85.1 dBc, and
+   -80.0 to -87.0 dBc at the other corners; with the cascode-compensated core it gives
+   -81.4 dBc (see Mux THD share: a figure left from the Miller core). The second switch of each channel already has ``out`` on its inner strips, since
    out carries the junctions of all four channels, and moving strips between the input and
    mid leaves the junction on the signal path unchanged, so the drawing has no more to give.
 
@@ -887,6 +921,46 @@ Mirror of the op amp in common centroid
    core stays 157.7 x 67.2 um, the phase margin of the core alone is 63.4 deg at ff_cold, and
    the offset sigma over 30 samples at tt is 1.30 mV, against 1.05 mV from the earlier draw
    (``signoff run``). A 30-sample sigma is itself uncertain by about 13 %.
+
+Layout of the macro
+-------------------
+
+``layout/runab.py`` reads the five leaves' GDS files from ``build/gds/``, places them and
+draws straight wiring between them, with the same helpers as the leaves, and writes the
+macro's LEF from the same coordinates. ``make layout`` draws it after the leaves. The datasheet
+gives its arrangement and pins. On its first run the macro matched its schematic in LVS, and
+its LEF passed.
+
+Macro: contacts at the corners of the tie ring
+   The ring of ptap1 around the decoder failed Cnt.b at its four corners: the side bars butt
+   on the ends of the top and bottom bars, and each PCell centres its contacts in its own bar,
+   so contacts of two bars came closer than 0.18 um. A gap of 0.3 um between the bars then
+   failed pSD.b (a pSD notch under 0.31 um). ``ring`` in ``layout/draw.py`` now takes a gap,
+   0.5 um in the macro, which clears both; the pad stage's rings keep their butted bars, which
+   pass there.
+
+Wire loads of the benches that break the loop
+   ``make wiring`` sums every capacitor of the macro's flat extraction on each net between the
+   leaves (``signoff extract``, the netlist that ``signoff run signoff/runab_port.toml`` checks
+   in pex), and the same for each leaf extracted alone, so each net splits into its wiring
+   inside the leaves and between them. A bench that simulates some leaves extracted takes the
+   rest of the net as a capacitor. The estimates were 40, 60 and 20 fF on mux_out, out and
+   pbias; the macro adds 1.0, 2.7 and 16.3 fF between the leaves. With the flat values the
+   phase margin and the gains moved by 0.1 deg and 0.1 dB at most.
+
+Mux THD share: a figure left from the Miller core
+   The datasheet gave the mux's own row, mux_thd, as -76.7 dBc at ss_hot, a figure recorded on
+   the Miller core and not renewed with the cascode-compensated core. Rerun once on that core
+   with the old estimates (40, 60 and 20 fF, a copy of the deck outside CI) it gives -81.0 dBc,
+   and with the macro's wiring -81.4 dBc (``.ci/run``).
+
+Break-before-make on the flat macro
+   The gap measurement of the decoder's bench is now a control file of its own,
+   ``benches/include/gap.control``, which ``ctrl_gap.sp`` and the port's select bench both
+   include, the select bench after naming the twelve switch drives as the macro wires them
+   (``xdut.gn0`` and so on). The port's row select_gap holds it at 0 ns or more. With the
+   select bench's 1 ns step the flat macro gives 19.4 ns at ff_cold against 19.0 ns from the
+   decoder on the mux alone at 0.25 ns.
 
 CI time
 -------
@@ -919,6 +993,16 @@ kit's PCell library writes each preprocessed PCell module to that one name in th
 directory and removes it after loading, so two layouts drawn at once (the fault's copy and a
 leaf configuration) removed each other's file. ``layout/draw.py`` now starts every PCell run
 with a private ``TMPDIR`` of its own.
+
+With the macro drawn, its configuration added and every port bench on the flat macro,
+``.ci/run`` took 13 minutes 39 seconds of wall time and 85 CPU-minutes on a fresh clone with
+an empty HOME. ``python3 scripts/run_time.py`` gives the bench seconds of each configuration
+from its run folders: the port 4787 s over 107 runs (function 1318 s, thd 1314 s, isolation
+698 s, model 642 s, select 403 s), the decoder 1262 s (ctrl_gap 1183 s), the macro 785 s for
+four flat thd runs, the mux 469 s, the bias 224 s, the op amp 57 s and the pad stage 18 s.
+These are wall seconds with about twelve processes on eight cores, so they overstate CPU time
+by about half. The flat macro costs the port's benches little: its extraction holds 1035
+capacitors, against 1072 in the five leaves extracted alone.
 
 Planted faults
 --------------
@@ -959,6 +1043,11 @@ the project.
      - the shunt's drain strip left out of the vias onto the mid bus, so every shunt drain
        floats
      - caught by LVS (``signoff run signoff/runab_mux.toml``)
+   * - ``layout_drives_crossed.patch``
+     - the Metal5 tracks of gn1 and sh1 exchanged at the mux's end of the channel between the
+       decoder and the mux, so channel 1's series NMOS take the shunt drive and its shunt the
+       series drive
+     - caught by LVS (``signoff run signoff/runab_port.toml``)
    * - ``busy_input_repeated.patch``
      - the busy gate of channel 0 takes gp2 twice and drops gp3
      - missed. The select bench stays within every bound at tt, ss_cold, ss_hot and ff_cold

@@ -11,7 +11,9 @@ R8 and R9 come from a reading of the first cut, with its own benches rerun at tt
 ff_cold on the schematic. R10 to R15 come from a reading of the signed-off port (netlists,
 benches, layout script, and the README's set-up tried on a fresh clone), and Q3 and Q4 from a
 reading of the plan for the drawn leaves. R11 to R14 are answered on the cascode-compensated
-core, whose figures are those of the runs named.
+core, whose figures are those of the runs named. R16 and R17 come from a reading of the drawn
+leaves, and Q11 and Q14 from a reading of the plan for the macro and the differential pair;
+they are answered on the port drawn as one macro.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +159,31 @@ core, whose figures are those of the runs named.
        2.5 us a channel instead of 5 us, since the pad settles within 0.35 us.
      - ``pip install -r requirements.txt`` then ``make`` on a fresh clone with an empty HOME,
        timed in the README
+   * - R16
+     - With the cascode-compensated core the pad overshoots the new level by 225 to 255 mV for
+       about 5 ns on every upward channel change, ten to twenty times the Miller core's,
+       because the first stage's output and xb are driven to within 50 mV of vss while M6
+       limits the rising slew.
+     - minor
+     - Accepted as stated, since no row bounds it and an observation pad tolerates a 5 ns
+       excursion at a channel change. The datasheet gives it, on the flat macro 225 to 257 mV.
+       A vcn-gated source follower halves it for 1 deg and 0.5 dB and stays the designer's
+       option.
+     - select bench (pad_over_mv, pad_under_mv) at every corner in ``signoff run
+       signoff/runab.toml``, datasheet
+   * - R17
+     - At ff_cold the model's harmonic fit missed its 0.5 dB bound by 0.04 dB, so the stretch
+       row sfdr_model was not measured there. The core's HD2 at 1 MHz, -87.9 dBc, might move
+       by tenths of a dB with the simulator's own error, which would flatten the measured rise
+       from 1 to 5 MHz (12.9 dB against the model's 14 dB or more).
+     - minor
+     - The transistor tones at ff_cold were rerun with reltol 1e-5 and 1e-6 and a step of 0.5
+       and 0.25 ns: HD2 moved by at most 0.011 dB and the rise stayed at 12.93 to 12.94 dB, so
+       the miss is real. The model now carries a share of HD2 that is flat in frequency, an
+       input error in the square of the common mode, set from the two HD2 levels. The bound
+       stays 0.5 dB. The fit holds at every corner, and the model gives 75.0 dB at ff_cold.
+     - model bench at every corner in ``signoff run signoff/runab.toml`` (rows model_ugf and
+       sfdr_model), design notes
    * - Q3
      - Four leaf configurations and the extracted leaves in the port's benches would take CI
        past its 30 minutes on 8 cores.
@@ -176,3 +203,28 @@ core, whose figures are those of the runs named.
        was sized with) and the bias mirror's output current (bias_mirror, 18 to 22 uA).
      - ``signoff/runab_ctrl.toml``, ``runab_mux.toml``, ``runab_pad.toml`` and
        ``runab_bias.toml`` at every corner
+   * - Q11
+     - CI time: the last run took 80 CPU-minutes, and the macro's flat thd runs with its DRC
+       and LVS and runab_iq's benches at four corners would add about 110 more, past 30
+       minutes once the configurations' serial parts are counted.
+     - minor
+     - For the macro: its configuration runs only the thd bench at four corners, and its one
+       planted fault is judged by LVS alone. ``scripts/run_time.py`` reads each configuration's
+       bench seconds from its run folders. A fresh-clone ``.ci/run`` with the macro took
+       13 minutes 39 seconds and 85 CPU-minutes on 8 cores, the macro's configuration 785 s of
+       bench time. runab_iq is not built yet; its plan reads the CMFB amplifier's offset from
+       the offset bench's samples, with no transient under mismatch.
+     - CI time, written in the README
+   * - Q14
+     - Once the macro is drawn only the benches that instantiate runab see its wiring. loop,
+       offset, thd_buffer, mux_thd and thd_mux kept their estimated wire loads, so the binding
+       gain, phase margin and offset rows, the model fit and the mux's THD share never see the
+       real wiring between the leaves.
+     - minor
+     - ``make wiring`` gives each net's wiring from the macro's flat extraction, less the part
+       drawn in the leaves that a bench simulates extracted. loop, offset, thd_buffer and the
+       model's decks take 23.1, 2.7 and 16.3 fF on mux_out, out and pbias; the mux's benches
+       25.9, 155.4 and 148.4 fF; thd_mux the follower's input capacitance of 128.0 fF less the
+       mux's own 22.1 fF. Each deck names the run that gave its values.
+     - loop, offset and model rows in ``signoff run signoff/runab.toml``, mux_thd in
+       ``signoff/runab_mux.toml``

@@ -1,6 +1,6 @@
 # RUNAB
 
-RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It routes one of four baseband nodes (I, Q, detector and bias monitor) through a 4:1 T-switch mux to a two-stage Miller op amp wired as a unity-gain follower, its Miller capacitor returned through a cascode of the first stage's mirror, which drives an analog pad and its 7.5 pF || 100 kOhm off-chip load through an rppd series resistor with gate-off clamps. A mirror fed from a 10 uA bench reference biases the op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make switch drives and the buffer's power-down. Every device is sg13_hv MOS, Cc is a cap_cmim, the series and bias resistors are rppd and the resistor on the output source's gates is rhigh. Each of the five leaves is drawn, passes DRC and LVS on its own, and is simulated as extracted from its layout; the leaves are not yet placed as one macro, so the wire loads between them are estimates.
+RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It routes one of four baseband nodes (I, Q, detector and bias monitor) through a 4:1 T-switch mux to a two-stage Miller op amp wired as a unity-gain follower, its Miller capacitor returned through a cascode of the first stage's mirror, which drives an analog pad and its 7.5 pF || 100 kOhm off-chip load through an rppd series resistor with gate-off clamps. A mirror fed from a 10 uA bench reference biases the op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make switch drives and the buffer's power-down. Every device is sg13_hv MOS, Cc is a cap_cmim, the series and bias resistors are rppd and the resistor on the output source's gates is rhigh. The port is drawn as one macro of 215.5 x 238.5 um with its LEF: the five leaves, each drawn and signed off on its own, are placed and wired by `layout/runab.py` inside a vdd and vss ring, and every port row is simulated on the whole macro extracted flat, the wiring between the leaves included.
 
 ```
  in0..in3 (2 kOhm sources)
@@ -14,54 +14,58 @@ RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It 
  iref --> runab_bias --> pbias        (iref released when disabled)
 ```
 
+The blocks above are the leaves of one drawn macro, `runab`, which the port benches simulate extracted flat.
+
 ## Results
 
-Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), from one run of `make check` in `.ci/run` on a fresh clone. The port rows come from `signoff run signoff/runab.toml`, which simulates all five leaves extracted from their layouts, with estimated wire loads between the leaves (source: extracted leaves). The leaf rows come from the configuration of each leaf, which simulates that leaf extracted, with the blocks around it on their schematics (source: extracted). The disabled rows run every corner at 85 C.
+Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), from one run of `make check` in `.ci/run` on a fresh clone. The port rows come from `signoff run signoff/runab.toml`, which simulates the whole port drawn as one macro and extracted flat, the wiring between the leaves included (source: extracted macro). The open-loop rows (gain, phase margin, offset) break the loop, so their benches simulate the op amp, bias and pad stage extracted from their own layouts, loaded with the macro's wiring as its flat extraction gives it (source: extracted leaves). The leaf rows come from the configuration of each leaf, which simulates that leaf extracted, with the blocks around it on their schematics (source: extracted). The disabled rows run every corner at 85 C.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| THD, 1 Vpp at 1 MHz centred at 0.9 V, through mux and buffer | at most -60 dBc | -82.3 dBc | ss_hot | signoff/runab.toml | extracted leaves |
-| THD, tone centred at 0.8 V and at 1.0 V (project row) | at most -60 dBc | -78.8 dBc | ss_hot, 1.0 V | signoff/runab.toml | extracted leaves |
+| THD, 1 Vpp at 1 MHz centred at 0.9 V, through mux and buffer | at most -60 dBc | -83.4 dBc | ss_hot | signoff/runab.toml | extracted macro |
+| THD of the macro, same tone (row of the macro's own configuration) | at most -60 dBc | -83.4 dBc | ss_hot | signoff/runab_port.toml | extracted macro |
+| THD, tone centred at 0.8 V and at 1.0 V (project row) | at most -60 dBc | -79.9 dBc | ss_hot, 1.0 V | signoff/runab.toml | extracted macro |
 | open-loop DC gain, input at 0.9 V | at least 66 dB | 82.0 dB | ss_hot | signoff/runab.toml | extracted leaves |
 | open-loop DC gain, input at 0.3 V and at 1.5 V (project row) | at least 66 dB | 74.6 dB | ss_hot, 0.3 V | signoff/runab.toml | extracted leaves |
 | follower phase margin on the pad load | at least 55 deg | 63.7 deg | ff_cold | signoff/runab.toml | extracted leaves |
 | input offset sigma, 30 samples | at most 3 mV | 1.47 mV | tt | signoff/runab.toml | extracted leaves |
-| off-channel isolation at 10 MHz | at least 60 dB | 96.9 dB | ss_hot | signoff/runab.toml | extracted leaves |
-| supply current, enabled, reference included | at most 1.2 mA | 0.936 mA | tt | signoff/runab.toml | extracted leaves |
-| supply current, disabled | at most 1 uA | 0.012 uA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted leaves |
-| pad leakage, disabled | at most 100 nA | 27.2 nA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted leaves |
-| function, settled pad error, typical corner | at most 10 mV | 0.73 mV | tt | signoff/runab.toml | extracted leaves |
-| function, settled pad error, every corner | at most 10 mV | 0.96 mV | ss_cold | signoff/runab.toml | extracted leaves |
-| function, every one of 30 mismatch samples (project row) | at most 10 mV | 5.29 mV | tt, sample 23 | signoff/runab.toml | extracted leaves |
-| THD, stretch | at most -70 dBc | -82.3 dBc | ss_hot | signoff/runab.toml | extracted leaves |
+| off-channel isolation at 10 MHz | at least 60 dB | 96.9 dB | ss_hot | signoff/runab.toml | extracted macro |
+| supply current, enabled, reference included | at most 1.2 mA | 0.936 mA | tt | signoff/runab.toml | extracted macro |
+| supply current, disabled | at most 1 uA | 0.012 uA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted macro |
+| pad leakage, disabled | at most 100 nA | 27.1 nA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted macro |
+| function, settled pad error, typical corner | at most 10 mV | 0.73 mV | tt | signoff/runab.toml | extracted macro |
+| function, settled pad error, every corner | at most 10 mV | 0.96 mV | ss_cold | signoff/runab.toml | extracted macro |
+| function, every one of 30 mismatch samples (project row) | at most 10 mV | 5.00 mV | tt, sample 8 | signoff/runab.toml | extracted macro |
+| THD, stretch | at most -70 dBc | -83.4 dBc | ss_hot | signoff/runab.toml | extracted macro |
 | model unity-gain frequency against the transistors | at most 15 % | 3.08 % | ss_hot | signoff/runab.toml | model against extracted leaves |
-| model SFDR, 1 Vpp at 5 MHz, stretch | at least 66 dB | 73.2 dB; not measured at ff_cold | ss_hot | signoff/runab.toml | model |
+| model SFDR, 1 Vpp at 5 MHz, stretch | at least 66 dB | 73.2 dB | ss_hot | signoff/runab.toml | model |
 | decoder RTL, self-checking bench | 0 failures | 0 of 128 checks | Icarus | signoff/runab.toml | RTL |
-| decoder RTL, unknown outputs while disabled | 0 | 0 | Icarus | signoff/runab.toml | RTL |
+| decoder RTL, unknown outputs while disabled | 0 | 0 | | signoff/runab.toml | RTL |
 | decoder flow, worst setup slack, slow and fast with 5 % derate | at least 0 ns | 3.03 ns | slow | signoff/runab.toml | routed block |
 | decoder flow, worst hold slack | at least 0 ns | 6.14 ns | fast | signoff/runab.toml | routed block |
 | decoder flow, routing and antenna violations | 0 | 0 | | signoff/runab.toml | routed block |
-| select change, peak source current (project goal) | at most 300 uA | 146 uA | ff_cold | signoff/runab.toml | extracted leaves |
-| select change, lowest mux_out (project goal) | at least 0.08 V | 0.158 V | ff_cold | signoff/runab.toml | extracted leaves |
-| select change, outgoing source current (project goal) | at most 150 uA | 65.6 uA | ff_cold | signoff/runab.toml | extracted leaves |
-| select change, uninvolved source current (project goal) | at most 10 uA | 1.24 uA | ff_cold | signoff/runab.toml | extracted leaves |
+| select change, break-before-make gap (project row) | at least 0 ns | 19.4 ns | ff_cold | signoff/runab.toml | extracted macro |
+| select change, peak source current (project goal) | at most 300 uA | 133 uA | ff_cold | signoff/runab.toml | extracted macro |
+| select change, lowest mux_out (project goal) | at least 0.08 V | 0.150 V | ff_cold | signoff/runab.toml | extracted macro |
+| select change, outgoing source current (project goal) | at most 150 uA | 65.4 uA | ff_cold | signoff/runab.toml | extracted macro |
+| select change, uninvolved source current (project goal) | at most 10 uA | 1.23 uA | ff_cold | signoff/runab.toml | extracted macro |
 | op amp alone, follower phase margin | at least 55 deg | 63.5 deg | ff_cold | signoff/runab_opamp.toml | extracted |
 | mux alone, off-channel isolation at 10 MHz | at least 60 dB | 119.3 dB | ss_hot | signoff/runab_mux.toml | extracted |
-| mux alone, THD share, 1 Vpp at 1 MHz into the follower (project row) | at most -76 dBc | -76.7 dBc | ss_hot | signoff/runab_mux.toml | extracted |
+| mux alone, THD share, 1 Vpp at 1 MHz into the follower (project row) | at most -76 dBc | -81.4 dBc | ss_hot | signoff/runab_mux.toml | extracted |
 | decoder alone, disabled current, select pins at mid-supply | at most 1 uA | 0.0019 uA | ff, 3.6 V, 85 C | signoff/runab_ctrl.toml | extracted |
 | decoder on the drawn mux, break-before-make gap (project row) | at least 0 ns | 19.0 ns | ff_cold | signoff/runab_ctrl.toml | extracted |
-| bias alone, disabled current | at most 1 uA | 9 pA | ff, 3.6 V, 85 C | signoff/runab_bias.toml | extracted |
+| bias alone, disabled current | at most 1 uA | 1.7 nA | ff, 3.6 V, 85 C | signoff/runab_bias.toml | extracted |
 | bias alone, mirror current into the pbias diode (project row) | 18 to 22 uA | 21.4 uA | ff_cold | signoff/runab_bias.toml | extracted |
 | pad stage alone, pad leakage | at most 100 nA | 0.18 nA | ff, 3.6 V, 85 C | signoff/runab_pad.toml | extracted |
 | pad stage alone, capacitance at 1 MHz (project row) | at most 80 fF | 24.9 fF | ss_hot | signoff/runab_pad.toml | extracted |
 
-Each of the six configurations in `signoff/` ends in SIGNOFF PASS: every leaf is DRC clean and LVS matched, and each planted fault is caught. The faults are a bias diode of the wrong width and a compensation capacitor drawn too narrow (both in schematic and layout, caught by the supply current and the phase margin), swapped select bits in the decoder RTL (logic bench), the pair's gate lines crossed in the op amp layout and a shunt drain left off its mid node in the mux layout (both by LVS). The one figure not met at every corner is the stretch row of the model's 5 MHz SFDR. The cascode-compensated core meets it with 73.2 dB or more at tt, ss_cold and ss_hot, but at ff_cold the model's harmonic fit cannot follow the extracted core's HD2 within its 0.5 dB bound, so the model gives no SFDR there, and `signoff/pending` lists the row with that reason. The transistor op amp gives HD2 of -74.9 dBc at 5 MHz at ff_cold.
+Each of the seven configurations in `signoff/` ends in SIGNOFF PASS, and `signoff/pending` is empty: every row of the specification is met at every corner, the stretch rows included. The macro and every leaf are DRC clean and LVS matched, the macro's LEF agrees with its layout, and each planted fault is caught. The faults are a bias diode of the wrong width and a compensation capacitor drawn too narrow (both in schematic and layout, caught by the supply current and the phase margin), swapped select bits in the decoder RTL (logic bench), the pair's gate lines crossed in the op amp layout, a shunt drain left off its mid node in the mux layout, and the switch drives gn1 and sh1 exchanged between the decoder and the mux in the macro (all three by LVS). The model's 5 MHz SFDR now holds at ff_cold too (74.95 dB), because the model carries a share of HD2 that stays flat in frequency, which the extracted core shows there.
 
-The datasheet (`doc/datasheet.rst`) gives every row at each corner, the error budget (offset from 30 and 300 samples beside the hand estimate, the distortion of the mux and of the buffer, noise from `.noise`), the compensation and the phase margin over 0.1 to 100 pF of load, the pad's excursions on enable and on a channel change, the model and the decoder. The design notes (`doc/design_notes.rst`) hold every design failure with its cause and fix, the three attempts at the 5 MHz SFDR, and the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the 5 MHz runs of the model and of the buffer. The offset runs at ss_hot and ff_cold and the first 5 MHz runs were taken on the earlier Miller core, as their sections say.
+The datasheet (`doc/datasheet.rst`) gives every row at each corner, the error budget (offset from 30 and 300 samples beside the hand estimate, the distortion of the mux and of the buffer, noise from `.noise`), the compensation and the phase margin over 0.1 to 100 pF of load, the pad's excursions on enable and on a channel change, the model, the decoder and the macro's layout with its pins and wiring. The design notes (`doc/design_notes.rst`) hold every design failure with its cause and fix, the three attempts at the 5 MHz SFDR, and the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the 5 MHz runs of the model and of the buffer. The offset runs at ss_hot and ff_cold and the first 5 MHz runs were taken on the earlier Miller core, the crossings, the load sweep and the 300-sample offset on the leaves extracted one by one before the macro was drawn, as their sections say.
 
-![op amp core layout](doc/figures/runab_opamp_layout.png)
+![RUNAB macro layout](doc/figures/runab_layout.png)
 
-The other leaves' pictures are in `doc/figures/`, and the datasheet's Layout section gives each leaf's size and wiring capacitance.
+The leaves' pictures are in `doc/figures/`, and the datasheet's Layout section gives the size and wiring capacitance of the macro and of each leaf.
 
 ## Set-up
 
@@ -70,9 +74,9 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model, draws the five leaves into `build/gds/` and runs every testbench of the port at the typical corner with every leaf extracted, ending with its results table. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the offset row's 30 samples. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes 9 seconds of wall time and 12 CPU-minutes. `make layout` draws the leaves alone, and `make pictures` redraws their pictures in `doc/figures/`.
+`make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model, draws the five leaves and the macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, ending with its results table. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the offset row's 30 samples. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes 23 seconds of wall time and 14 CPU-minutes. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
 
-`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME it took 12 minutes 41 seconds of wall time and 74 CPU-minutes on 8 cores, and 14 minutes 27 seconds and 83 CPU-minutes in a second run on a later commit that changed only documents, plots and the code writing the model bench's summary file, against the 30 minutes that CI allows. The longest benches, by the seconds between the first and last file of their run folders summed over their runs, are the port's function bench (34 runs, 30 of them mismatch samples, 1344 s), the port's thd bench (12 runs, 1151 s), the decoder's break-before-make bench (4 runs, 930 s), the port's isolation bench (530 s) and the model bench (488 s). Those seconds are wall time with the configurations sharing the cores, so they overstate CPU time.
+`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME it took 13 minutes 39 seconds of wall time and 85 CPU-minutes (user and system) on 8 cores, against the 30 minutes that CI allows. `python3 scripts/run_time.py` sums the seconds between the first and last file of each run folder under `build/signoff/`, by configuration and bench. In that run the port's configuration took 4787 s over 107 runs, most of it the function bench (34 runs, 30 of them mismatch samples, 1318 s), the thd bench (12 runs, 1314 s), the isolation bench (698 s) and the model bench (642 s); the decoder's configuration took 1262 s, nearly all of it its break-before-make bench (1183 s over four corners); the macro's configuration 785 s for its four flat thd runs, and the other leaves 57 to 469 s. Those seconds are wall time with the configurations sharing the cores, so their sum (127 minutes) overstates the CPU time.
 
 `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI. `make load-sweep` runs the loop bench over 0.1 to 100 pF of pad load and the function bench over 1 to 100 pF at every corner, and `make offset-300` the offset bench with 300 mismatch samples at tt; the datasheet records both. `make datasheet` runs the datasheet's own benches (noise, the mux and the buffer alone, the buffer at 5 MHz) through `datasheet/runab_datasheet.toml` and redraws its plots. `make logic` and `make flow` run the decoder RTL's testbench and its OpenROAD flow alone.
 
@@ -85,8 +89,8 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngs
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `runab` |
 | `benches/` | ngspice testbenches, named as the figures of the specification |
 | `runab/` | measurement code: THD and SFDR from a transient record, loop gain and margins from two AC runs; the model bench and its fit |
-| `scripts/` | gm/ID tables from kit sweeps, and the op amp sizing |
-| `layout/` | one gdstk script a leaf, drawing it from the kit's PCells with the shared helpers of `draw.py`, and the picture script |
+| `scripts/` | gm/ID tables from kit sweeps, the op amp sizing, the wiring capacitance between the leaves, and the bench times of a sign-off run |
+| `layout/` | one gdstk script a leaf, drawing it from the kit's PCells with the shared helpers of `draw.py`, the macro's script `runab.py`, which places and wires the leaves and writes the LEF, and the picture script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the four crossing corners, run once outside CI |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
