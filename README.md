@@ -59,7 +59,7 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 | pad stage alone, pad leakage | at most 100 nA | 0.18 nA | ff, 3.6 V, 85 C | signoff/runab_pad.toml | extracted |
 | pad stage alone, capacitance at 1 MHz (project row) | at most 80 fF | 24.9 fF | ss_hot | signoff/runab_pad.toml | extracted |
 
-Each of the seven configurations in `signoff/` ends in SIGNOFF PASS, and `signoff/pending` is empty: every row of the specification is met at every corner, the stretch rows included. The macro and every leaf are DRC clean and LVS matched, the macro's LEF agrees with its layout, and each planted fault is caught. The faults are a bias diode of the wrong width and a compensation capacitor drawn too narrow (both in schematic and layout, caught by the supply current and the phase margin), swapped select bits in the decoder RTL (logic bench), the pair's gate lines crossed in the op amp layout, a shunt drain left off its mid node in the mux layout, and the switch drives gn1 and sh1 exchanged between the decoder and the mux in the macro (all three by LVS). The model's 5 MHz SFDR now holds at ff_cold too (74.95 dB), because the model carries a share of HD2 that stays flat in frequency, which the extracted core shows there.
+Each of the seven configurations in `signoff/` ends in SIGNOFF PASS: every row of runab is met at every corner, the stretch rows included. `signoff/pending` holds one item, runab_iq, the differential I/Q pair, whose locked rows are copied into `signoff/` but which is not built yet, so none of its rows is run. The macro and every leaf are DRC clean and LVS matched, the macro's LEF agrees with its layout, and each planted fault is caught. The faults are a bias diode of the wrong width and a compensation capacitor drawn too narrow (both in schematic and layout, caught by the supply current and the phase margin), swapped select bits in the decoder RTL (logic bench), the pair's gate lines crossed in the op amp layout, a shunt drain left off its mid node in the mux layout, and the switch drives gn1 and sh1 exchanged between the decoder and the mux in the macro (all three by LVS). The model's 5 MHz SFDR now holds at ff_cold too (74.95 dB), because the model carries a share of HD2 that stays flat in frequency, which the extracted core shows there.
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner, the error budget (offset from 30 and 300 samples beside the hand estimate, the distortion of the mux and of the buffer, noise from `.noise`), the compensation and the phase margin over 0.1 to 100 pF of load, the pad's excursions on enable and on a channel change, the model, the decoder and the macro's layout with its pins and wiring. The design notes (`doc/design_notes.rst`) hold every design failure with its cause and fix, the three attempts at the 5 MHz SFDR, and the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the 5 MHz runs of the model and of the buffer. The offset runs at ss_hot and ff_cold and the first 5 MHz runs were taken on the earlier Miller core, the crossings, the load sweep and the 300-sample offset on the leaves extracted one by one before the macro was drawn, as their sections say.
 
