@@ -112,18 +112,19 @@ def supply_ring():
     return sides
 
 
-def strap_south(sides, net, x, y, low, width=1.0):
-    # metal4 from the south side of the ring up to a leaf's rail at y, then down to its layer
-    ring_y = sides[net]["south"]
-    vertical(M4, x, ring_y - RING / 2, y + width / 2, width)
-    via(x - width / 2, ring_y - RING / 2 + 0.3, x + width / 2, ring_y + RING / 2 - 0.3, 2, 3)
-    via(x - width / 2, y - width / 2, x + width / 2, y + width / 2, low, 3)
+def ring_via(sides, net, side, x, width, level):
+    # from a metal3 side of the ring to a strap at the given level, across the side's width
+    ring_y = sides[net][side]
+    via(x - width / 2, ring_y - RING / 2 + 0.3, x + width / 2, ring_y + RING / 2 - 0.3,
+        min(level, LEVEL[M3]), max(level, LEVEL[M3]))
 
 
-def strap_north(sides, net, x, y, low, width=1.0):
-    ring_y = sides[net]["north"]
-    vertical(M4, x, y - width / 2, ring_y + RING / 2, width)
-    via(x - width / 2, ring_y - RING / 2 + 0.3, x + width / 2, ring_y + RING / 2 - 0.3, 2, 3)
+def strap(sides, net, side, x, y, low, width=1.0):
+    # metal4 from the north or south side of the ring to a leaf's rail at y, then down to its layer
+    ring_y = sides[net][side]
+    outward = 1 if side == "north" else -1
+    vertical(M4, x, ring_y + outward * RING / 2, y - outward * width / 2, width)
+    ring_via(sides, net, side, x, width, LEVEL[M4])
     via(x - width / 2, y - width / 2, x + width / 2, y + width / 2, low, 3)
 
 
@@ -133,32 +134,30 @@ def supplies(sides):
     for strap_x, net in ((-2.5, "vss"), (77.92, "vss"), (-4.0, "vdd"), (79.42, "vdd")):
         x, _ = at(CTRL, strap_x, 0)
         top = CTRL[1] + (0.5 if net == "vss" else 20.0)
-        ring_y = sides[net]["south"]
-        rect(M2, x - 0.5, ring_y - RING / 2 + 0.3, x + 0.5, top)
-        via(x - 0.5, ring_y - RING / 2 + 0.3, x + 0.5, ring_y + RING / 2 - 0.3, 1, 2)
+        rect(M2, x - 0.5, sides[net]["south"] - RING / 2 + 0.3, x + 0.5, top)
+        ring_via(sides, net, "south", x, 1.0, LEVEL[M2])
         if net == "vss":
             via(x - 0.5, tie_y - 0.4, x + 0.5, tie_y + 0.4, 0, 1)
 
     # mux: its metal4 straps up to the north side
     for strap_x, net, top in ((-13.2, "vdd", 81.7), (-11.4, "vss", 84.2)):
         x, y = at(MUX, strap_x, top)
-        ring_y = sides[net]["north"]
-        vertical(M4, x, y - 0.5, ring_y + RING / 2, 1.2)
-        via(x - 0.6, ring_y - RING / 2 + 0.3, x + 0.6, ring_y + RING / 2 - 0.3, 2, 3)
+        vertical(M4, x, y - 0.5, sides[net]["north"] + RING / 2, 1.2)
+        ring_via(sides, net, "north", x, 1.2, LEVEL[M4])
 
     # op amp: vdd from the north onto its top rail, vss from the south onto its bottom rail
     for strap_x in (20.0, 60.0, 100.0):
-        strap_north(sides, "vdd", *at(OPAMP, strap_x, 72.5), LEVEL[M2], 1.6)
+        strap(sides, "vdd", "north", *at(OPAMP, strap_x, 72.5), LEVEL[M2], 1.6)
     for strap_x in (90.0, 110.0):
-        strap_south(sides, "vss", *at(OPAMP, strap_x, 1.0), LEVEL[M2], 1.6)
+        strap(sides, "vss", "south", *at(OPAMP, strap_x, 1.0), LEVEL[M2], 1.6)
 
     # bias from the south
-    strap_south(sides, "vss", *at(BIAS, 2.0, 1.0), LEVEL[M2])
-    strap_south(sides, "vdd", *at(BIAS, 6.0, 27.05), LEVEL[M2])
+    strap(sides, "vss", "south", *at(BIAS, 2.0, 1.0), LEVEL[M2])
+    strap(sides, "vdd", "south", *at(BIAS, 6.0, 27.05), LEVEL[M2])
 
     # pad stage from the north onto the top bars of its tie rings
-    strap_north(sides, "vss", *at(PAD, 9.6, 9.7), LEVEL[M1], 0.8)
-    strap_north(sides, "vdd", *at(PAD, 20.5, 9.7), LEVEL[M1], 0.8)
+    strap(sides, "vss", "north", *at(PAD, 9.6, 9.7), LEVEL[M1], 0.8)
+    strap(sides, "vdd", "north", *at(PAD, 20.5, 9.7), LEVEL[M1], 0.8)
 
 
 def tie_ring():
