@@ -35,6 +35,10 @@ set num_threads=1
 save gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 sh0 sh1 sh2 sh3
 tran 0.1n 8.6u 0 0.25n
 
+* changes: start, old channel, new channel
+compose start values 600n 1100n 1600n 2100n 2600n 3100n 3600n 4100n 4600n 5100n 5600n 6100n 6600n 7100n 7600n 8100n
+compose old values 0 1 0 2 0 3 0 3 1 2 1 2 1 3 2 3
+compose new values 1 0 2 0 3 0 3 1 2 1 2 1 3 2 3 0
 .include $ROOT/benches/include/gap.control
 .endc
 

@@ -46,6 +46,10 @@ tran 0.2n 8.6u 0 1n
 foreach drive gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 sh0 sh1 sh2 sh3
   let $drive = v(xdut.$drive)
 end
+* changes: start, old channel, new channel
+compose start values 600n 1100n 1600n 2100n 2600n 3100n 3600n 4100n 4600n 5100n 5600n 6100n 6600n 7100n 7600n 8100n
+compose old values 0 1 0 2 0 3 0 3 1 2 1 2 1 3 2 3
+compose new values 1 0 2 0 3 0 3 1 2 1 2 1 3 2 3 0
 .include $ROOT/benches/include/gap.control
 
 * source currents in uA
