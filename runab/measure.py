@@ -6,6 +6,7 @@ import numpy as np
 from runab import MeasurementError, loopgain, rawfile, spectrum
 
 LOOP_VECTORS = ["v(fb_drv)", "v(fb_in)", "i(Vinj)"]
+IQ_LOOP_VECTORS = ["loop_drive", "loop_input", "loop_branch"]
 
 
 def measure_thd(arguments):
@@ -16,16 +17,19 @@ def measure_thd(arguments):
     return figures, []
 
 
-def read_loop(raw_v, raw_i):
-    """Frequency and loop gain T from the voltage and current injection runs."""
-    voltage_run = rawfile.read(raw_v, LOOP_VECTORS, "AC Analysis")
-    current_run = rawfile.read(raw_i, LOOP_VECTORS, "AC Analysis")
+def read_loop(raw_v, raw_i, names=LOOP_VECTORS):
+    """Frequency and loop gain T from the voltage and current injection runs.
+
+    names are the drive, input and branch vectors of the break, in that order.
+    """
+    voltage_run = rawfile.read(raw_v, names, "AC Analysis")
+    current_run = rawfile.read(raw_i, names, "AC Analysis")
     if (voltage_run.axis.shape != current_run.axis.shape
             or not np.allclose(voltage_run.axis, current_run.axis, rtol=1e-9, atol=0)):
         raise MeasurementError(f"frequencies differ between {voltage_run.path} and {current_run.path}")
 
-    gain = loopgain.loop_gain(*(voltage_run.vectors[name] for name in LOOP_VECTORS),
-                              *(current_run.vectors[name] for name in LOOP_VECTORS))
+    gain = loopgain.loop_gain(*(voltage_run.vectors[name] for name in names),
+                              *(current_run.vectors[name] for name in names))
     return voltage_run.axis, gain
 
 
@@ -38,6 +42,36 @@ def measure_loop(arguments):
         del figures["gain_margin_db"]
         notes.append(f"# no gain margin: the phase of T stays above -180 deg "
                      f"up to {frequency[-1]:.4g} Hz")
+    return figures, notes
+
+
+def measure_iq_loop(arguments):
+    figures = {}
+    notes = []
+    for loop in ("a", "b", "dm", "cm"):
+        frequency, gain = read_loop(f"{arguments.folder}/{loop}_v.raw", f"{arguments.folder}/{loop}_i.raw",
+                                    IQ_LOOP_VECTORS)
+        margins = loopgain.margins(frequency, gain)
+        prefix = {"a": "follower_a", "b": "follower_b"}.get(loop, loop)
+        for name, value in margins.items():
+            if value is None:
+                notes.append(f"# {prefix}: no gain margin, the phase of T stays above -180 deg "
+                             f"up to {frequency[-1]:.4g} Hz")
+            else:
+                figures[f"{prefix}_{name}"] = value
+
+    # the followers' rows take the worse of the two
+    for name in ("dc_gain_db", "phase_margin_deg"):
+        figures[f"follower_{name}"] = min(figures[f"follower_a_{name}"], figures[f"follower_b_{name}"])
+
+    # open-loop gain of the loaded amplifier: the differential loop gain over the network's
+    # feedback factor, which the voltage run gives as the summing nodes over the outputs
+    record = rawfile.read(f"{arguments.folder}/dm_v.raw", ["loop_input", "loop_sum"], "AC Analysis")
+    output, summing = record.vectors["loop_input"][0], record.vectors["loop_sum"][0]
+    if output == 0 or summing == 0:
+        raise MeasurementError("the fda's feedback factor is zero or unbounded at the lowest frequency")
+    figures["fda_feedback_db"] = 20 * np.log10(abs(summing / output))
+    figures["fda_dc_gain_db"] = figures["dm_dc_gain_db"] - figures["fda_feedback_db"]
     return figures, notes
 
 
@@ -59,6 +93,11 @@ def parser():
     loop.add_argument("raw_v")
     loop.add_argument("raw_i")
     loop.set_defaults(measure=measure_loop)
+
+    iq_loop = commands.add_parser("iq_loop", help="the pair's four loops from their injection runs")
+    iq_loop.add_argument("folder", nargs="?", default=".",
+                         help="folder of a_, b_, dm_ and cm_ v.raw and i.raw")
+    iq_loop.set_defaults(measure=measure_iq_loop)
     return main
 
 
