@@ -4,6 +4,7 @@ export PDK_ROOT
 PYTHON ?= python3
 CORES ?= $(shell nproc)
 BENCHES = thd loop offset isolation supply disabled function select logic model
+IQ_BENCHES = iq_thd iq_loop iq_isolation iq_supply iq_disabled iq_function iq_select
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build tables sizing model typical layout pictures wiring logic flow datasheet check test signoff corners-once crossings load-sweep offset-300 clean
@@ -28,11 +29,15 @@ build/model/runab_follower.osdi: model/runab_follower.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# whole port at the typical corner, with the results table; the mismatch sweeps are left to check
+# whole port and the pair at the typical corner, with their results tables; the mismatch sweeps
+# are left to check
 typical:
 	signoff sim signoff/runab.toml $(BENCHES) --corner tt --samples 0 -j $(CORES) --out build/typical
 	signoff sim signoff/runab.toml offset --corner tt -j $(CORES) --out build/typical/offset
+	signoff sim signoff/runab_iq.toml $(IQ_BENCHES) --corner tt --samples 0 -j $(CORES) --out build/typical-iq
+	signoff sim signoff/runab_iq.toml iq_offset --corner tt -j $(CORES) --out build/typical-iq/offset
 	cat build/typical/spec/table.md build/typical/offset/spec/table.md
+	cat build/typical-iq/spec/table.md build/typical-iq/offset/spec/table.md
 
 # drawn leaves, one script each, then the macro that places and wires them, with its LEF
 LEAVES = $(basename $(notdir $(wildcard layout/runab_*.py)))
@@ -90,7 +95,8 @@ datasheet: build layout
 	signoff sim datasheet/runab_datasheet.toml thd_mux thd_buffer --corner ss_hot -j $(CORES) --out $(DATASHEET)/split
 	signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg --corner $(ALL_CORNERS) --at frequency=5meg -j $(CORES) --out $(DATASHEET)/buffer-5meg
 	signoff sim signoff/runab.toml model --corner tt,ss_hot -j $(CORES) --out $(DATASHEET)/model
-	PYTHONPATH=. $(PYTHON) datasheet/plots.py --corners $(DATASHEET)/corners/spec --model $(DATASHEET)/model/spec/model/ss_hot
+	signoff sim signoff/runab_iq.toml iq_loop iq_function --corner $(ALL_CORNERS) --samples 0 -j $(CORES) --out $(DATASHEET)/iq
+	PYTHONPATH=. $(PYTHON) datasheet/plots.py --corners $(DATASHEET)/corners/spec --model $(DATASHEET)/model/spec/model/ss_hot --iq $(DATASHEET)/iq/spec
 
 # budget check at the extremes, recorded in doc/design_notes.rst
 corners-once:

@@ -10,8 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from runab import MeasurementError, loopgain
-from runab.measure import read_loop
+from runab import MeasurementError, loopgain, rawfile
+from runab.measure import IQ_LOOP_VECTORS, read_loop
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
@@ -115,6 +115,52 @@ def spectrum_plot(model_run):
     return save(figure, "runab_model_spectrum.png")
 
 
+def iq_loop_plot(runs):
+    figure, axes = plt.subplots(2, 3, figsize=(9, 5), sharex=True)
+    titles = {"a": "follower A", "dm": "fda, differential", "cm": "fda, common mode"}
+    for column, loop in enumerate(titles):
+        magnitude_axis, phase_axis = axes[0, column], axes[1, column]
+        for corner in CORNERS:
+            folder = runs / "iq_loop" / corner
+            frequency, gain = read_loop(folder / f"{loop}_v.raw", folder / f"{loop}_i.raw", IQ_LOOP_VECTORS)
+            figures = loopgain.margins(frequency, gain)
+            label = f"{corner}: {figures['ugf_hz'] / 1e6:.0f} MHz, {figures['phase_margin_deg']:.0f} deg"
+            magnitude_axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
+            phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+        magnitude_axis.axhline(0, color="#909090", linewidth=0.8)
+        phase_axis.axhline(-180 + 55, color="#909090", linewidth=0.8, linestyle="--")
+        phase_axis.set_ylim(-200, 10)
+        magnitude_axis.set_title(titles[loop], fontsize=10)
+        magnitude_axis.legend(fontsize=7)
+        phase_axis.set_xlabel("frequency (Hz)")
+        for axis in (magnitude_axis, phase_axis):
+            axis.grid(True, which="both", linewidth=0.3)
+    axes[0, 0].set_ylabel("|T| (dB)")
+    axes[1, 0].set_ylabel("phase of T (deg)")
+    return save(figure, "runab_iq_loop_gain.png")
+
+
+def iq_enable_plot(runs):
+    folder = runs / "iq_function" / "tt"
+    record = rawfile.read(folder / "function.raw", ["v(padp)", "v(padn)"], "Transient Analysis")
+    time = record.axis * 1e6
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    axis.plot(time, record.vectors["v(padp)"], color="#d03030", label="padp")
+    axis.plot(time, record.vectors["v(padn)"], color="#3060d0", label="padn")
+    axis.plot(time, (record.vectors["v(padp)"] + record.vectors["v(padn)"]) / 2, color="#303030",
+              linewidth=0.8, label="common mode")
+    for start, text in ((1, "en, I"), (4, "Q"), (6, "off"), (8, "en, I"), (11, "Q"), (13, "off")):
+        axis.axvline(start, color="#909090", linewidth=0.6, linestyle="--")
+        axis.text(start + 0.05, 2.3, text, fontsize=8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("pad (V)")
+    axis.set_ylim(0.6, 2.45)
+    axis.set_title("I = +1.2 V, Q = -1.2 V; vocm 1.4 V, then 1.6 V from 7 us; schematic, tt", fontsize=10)
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(True, linewidth=0.3)
+    return save(figure, "runab_iq_function.png")
+
+
 def save(figure, name):
     FIGURES.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
@@ -127,11 +173,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 datasheet/plots.py")
     parser.add_argument("--corners", type=Path, required=True, help="spec folder of the thd and loop runs")
     parser.add_argument("--model", type=Path, help="run folder of the model bench")
+    parser.add_argument("--iq", type=Path, help="spec folder of the pair's loop and function runs")
     arguments = parser.parse_args(argv)
     try:
         made = [loop_plot(arguments.corners), thd_plot(arguments.corners)]
         if arguments.model:
             made.append(spectrum_plot(arguments.model))
+        if arguments.iq:
+            made += [iq_loop_plot(arguments.iq), iq_enable_plot(arguments.iq)]
     except MeasurementError as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1
