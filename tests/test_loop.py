@@ -1,3 +1,4 @@
+import argparse
 import os
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ from scipy.optimize import brentq
 
 from runab import MeasurementError
 from runab.loopgain import loop_gain, margins
-from runab.measure import LOOP_VECTORS
+from runab.measure import LOOP_VECTORS, measure_iq_loop
 from runab.rawfile import RawFileError, read
 
 from conftest import run, simulate
@@ -116,6 +117,58 @@ def test_truncated_raw_file(loops, tmp_path):
 def test_missing_vector(loops):
     with pytest.raises(RawFileError, match="no vector i\\(Vdrv\\)"):
         read(loops / "loop_v.raw", ["v(fb_in)", "i(Vdrv)"], "AC Analysis")
+
+
+# the pair's four loops, as the iq_loop bench writes them
+
+IQ_GAINS = {"a": 1000, "b": 2000, "dm": 4000, "cm": 3000}
+
+
+@pytest.fixture(scope="module")
+def iq_loops(tmp_path_factory):
+    return simulate("iq_loops.cir", tmp_path_factory.mktemp("iq_loops"))
+
+
+def test_iq_loops(iq_loops, poles, monkeypatch, capsys):
+    status, figures, output = run(["iq_loop"], iq_loops, monkeypatch, capsys)
+    assert status == 0
+    expected = {loop: two_pole(gain / (2 if loop == "dm" else 1), *poles) for loop, gain in IQ_GAINS.items()}
+    for loop, prefix in (("a", "follower_a"), ("b", "follower_b"), ("dm", "dm"), ("cm", "cm")):
+        dc_gain, ugf, margin = expected[loop]
+        assert figures[f"{prefix}_dc_gain_db"] == pytest.approx(dc_gain, abs=0.02)
+        assert figures[f"{prefix}_ugf_hz"] == pytest.approx(ugf, rel=2e-3)
+        assert figures[f"{prefix}_phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+        assert f"# {prefix}: no gain margin" in output
+
+    # the followers' rows take the worse of the two, figure by figure
+    assert figures["follower_dc_gain_db"] == figures["follower_a_dc_gain_db"]
+    assert figures["follower_phase_margin_deg"] == figures["follower_b_phase_margin_deg"]
+
+    # the fda's gain is its loop gain over the divider's 1/2
+    assert figures["fda_feedback_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-3)
+    assert figures["fda_dc_gain_db"] == pytest.approx(two_pole(IQ_GAINS["dm"], *poles)[0], abs=0.02)
+
+
+def test_iq_loops_without_the_summing_node(tmp_path, monkeypatch, capsys):
+    deck = (ROOT / "tests" / "cases" / "iq_loops.cir").read_text()
+    written = "write {$loop}_v.raw loop_drive loop_input loop_branch loop_sum"
+    assert written in deck
+    (tmp_path / "iq_loops.cir").write_text(deck.replace(written, written.removesuffix(" loop_sum")))
+    result = subprocess.run([shutil.which("ngspice"), "-b", "iq_loops.cir"], cwd=tmp_path,
+                            env=dict(os.environ, HOME=str(tmp_path)), capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    with pytest.raises(MeasurementError, match="no vector loop_sum"):
+        measure_iq_loop(argparse.Namespace(folder=str(tmp_path)))
+    status, figures, _ = run(["iq_loop"], tmp_path, monkeypatch, capsys)
+    assert status != 0 and not figures
+
+
+def test_iq_loops_with_a_loop_missing(iq_loops, tmp_path, monkeypatch, capsys):
+    for raw in iq_loops.glob("*.raw"):
+        if not raw.name.startswith("cm_"):
+            shutil.copy(raw, tmp_path)
+    status, figures, _ = run(["iq_loop"], tmp_path, monkeypatch, capsys)
+    assert status != 0 and not figures
 
 
 # the formula on the break model

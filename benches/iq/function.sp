@@ -111,6 +111,36 @@ if settled_qn > settled_qp
 end
 echo "select_settle_ns = $&select_ns"
 
+* excursions past the new level on the select changes: padn rises and padp falls
+meas tran top_n14 max v(padn) from=4u to=5.5u
+meas tran bottom_p14 min v(padp) from=4u to=5.5u
+meas tran top_n16 max v(padn) from=11u to=12.5u
+meas tran bottom_p16 min v(padp) from=11u to=12.5u
+let over_14 = (top_n14 - n_q14) * 1e3
+let over_16 = (top_n16 - n_q16) * 1e3
+let under_14 = (p_q14 - bottom_p14) * 1e3
+let under_16 = (p_q16 - bottom_p16) * 1e3
+let pad_over = over_14
+if over_16 > pad_over
+  let pad_over = over_16
+end
+let pad_under = under_14
+if under_16 > pad_under
+  let pad_under = under_16
+end
+echo "pad_over_mv = $&pad_over"
+echo "pad_under_mv = $&pad_under"
+
+* highest and lowest pad from the first enable to the last disable
+meas tran pad_top_p max v(padp) from=1u to=13u
+meas tran pad_top_n max v(padn) from=1u to=13u
+meas tran pad_bottom_p min v(padp) from=1u to=13u
+meas tran pad_bottom_n min v(padn) from=1u to=13u
+let pad_peak = max(pad_top_p, pad_top_n)
+let pad_low = min(pad_bottom_p, pad_bottom_n)
+echo "pad_peak_v = $&pad_peak"
+echo "pad_lowest_v = $&pad_low"
+
 * pads for the datasheet's enable plot
 write function.raw v(padp) v(padn)
 .endc
