@@ -860,3 +860,351 @@ model's spectrum at ss_hot.
 .. image:: figures/runab_thd.png
 
 .. image:: figures/runab_model_spectrum.png
+
+runab_iq, the differential I/Q pair
+-----------------------------------
+
+runab_iq observes either differential baseband pair of the transceiver, I (ip, in) or Q (qp,
+qn), whole on two pads, padp and padn, with their common mode set to a board reference, vocm.
+A differential probe or ADC on the board then sees the baseband as it is. Two runab_mux pick
+the pair, one for each side: channel 0 carries I, channel 1 Q, and channels 2 and 3 are tied
+to vss and held open with their shunts closed. Two followers, the runab_opamp topology resized
+for their load, keep the observed nodes unloaded. They drive a fully differential amplifier
+(FDA) with Rin = Rf, so that padp - padn follows ip - in (or qp - qn) with a gain of one, and a
+common-mode feedback (CMFB) loop sets the pads' common mode to vocm. One runab_ctrl, with sel1
+tied to vss, drives both muxes, one runab_bias biases the followers and the FDA, and two
+runab_pad stages drive the pads. The four leaves are those of runab, unchanged.
+
+.. code-block:: text
+
+    ip, qp --> runab_mux (p) --> mux_p --> runab_iq_follower --> follower_p --+
+                                                                               runab_fda --> outp --> runab_pad --> padp
+    in, qn --> runab_mux (n) --> mux_n --> runab_iq_follower --> follower_n --+   ^ vocm    outn --> runab_pad --> padn
+    sel, en --> runab_ctrl (sel1 = vss) --> both muxes, pd, pdb
+    iref --> runab_bias --> pbias (followers and FDA)
+
+The new blocks are ``cells/runab_iq_follower.spice`` and ``cells/runab_fda.spice`` (the
+amplifier ``runab_fda_amp`` with its CMFB, the resistor network ``runab_fda_network`` and the
+two joined as ``runab_fda``), and the top cell is ``cells/runab_iq.spice``. They are not drawn
+yet: every figure of this section comes from the new blocks on their schematics (kit models, no
+wiring) with the four reused leaves extracted from their layouts. ``signoff/pending`` carries
+the drawing as an open item.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ip, in
+     - input
+     - I pair, each side 0.3 to 1.5 V from a 2 kOhm source
+   * - qp, qn
+     - input
+     - Q pair, each side 0.3 to 1.5 V from a 2 kOhm source
+   * - sel
+     - input
+     - low selects I, high selects Q (3.3 V CMOS levels), ignored while en is low
+   * - en
+     - input
+     - high enables the pair; the decoder's weak pull-down disables it when the pin is not
+       driven
+   * - iref
+     - input
+     - 10 uA reference current into the pin, sunk while enabled and released while disabled
+   * - vocm
+     - input
+     - board reference for the pads' common mode, 1.5 V within 0.1 V; it drives the gates
+       of the CMFB amplifier's reference side only
+   * - padp, padn
+     - output
+     - padp - padn follows the selected pair's difference, their common mode follows vocm;
+       high impedance while disabled
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+
+While en is low every series switch of both muxes is open, every shunt closed, the followers,
+the FDA and the bias are powered down, the averager of the CMFB is opened by its series
+switches so that it cannot join the two pads, and the iref pin is released.
+
+Operating conditions
+~~~~~~~~~~~~~~~~~~~~
+
+Those of runab (supply 3.0 to 3.6 V, -40 to 85 C, 10 uA reference), with each input side at
+0.3 to 1.5 V from 2 kOhm, vocm at 1.4 to 1.6 V, and each pad loaded with 7.5 pF in parallel
+with 100 kOhm to 1.5 V. The pads then reach 0.8 to 2.2 V. Every figure below is taken at the
+four corners of runab: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and
+ff_cold (3.6 V, -40 C).
+
+Sizes
+~~~~~
+
+``make sizing`` prints the hand values of both blocks from the gm/ID tables, and checks that
+the cells carry the sizes it prints. Each device's reason stands beside it in its cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Current
+   * - follower, each
+     - pair M1, M2 4 x 46.75/0.8 um (ng 5) a side, bulk on vdd; mirror M3, M4 4 x 10.75/2 um
+       (ng 2) with cascodes 4 x 10.75/0.5 um; M5 8 x 21.6/0.5 um (ng 3); M6 and M7 6 pbias
+       units each (28.35/2 um, ng 3), M6 behind a rhigh gate resistor; Cc 1.5 pF (cap_cmim
+       31.6 x 31.6 um) from out into the cascode's source
+     - 260 uA (13 pbias units)
+   * - FDA
+     - pair 4 x 46.75/0.8 um a side, bulk on the tail; loads 4 x 10/2 um a side under the
+       CMFB's control, cascoded; M5P, M5N 8 x 21.6/0.5 um; M6P, M6N 15 pbias units each; tail
+       8 units; Cc 2 pF (36.5 x 36.5 um) from each output into its cascode's source
+     - 940 uA with the CMFB (47 pbias units)
+   * - CMFB
+     - averager of rppd, 200 kOhm a side (w 1 um, l 770 um), with a transmission gate in series
+       on each side and 0.5 pF across each resistor; amplifier 4 x 46.75/0.8 um a side, bulk on
+       its tail, 8 tail units (160 uA), into cascoded diodes one to one with the loads
+     - inside the FDA's 940 uA
+   * - network
+     - Rin = Rf = 20 kOhm (rppd w 2 um, l 154 um), Cin = Cf = 1 pF (cap_cmim 25.8 x 25.8 um)
+       across each resistor
+     -
+
+Results
+~~~~~~~
+
+The figures come from ``signoff run signoff/runab_iq.toml`` (new blocks on their schematics,
+reused leaves extracted), which ``make check`` runs in ``.ci/run``. The loop rows break each
+loop by the two-run injection of ``runab/loopgain.py``: each follower on its resistor string,
+the FDA with the sources in both halves in opposite phase (differential loop) and in phase
+(common-mode loop). The FDA's DC gain is the differential loop gain at DC over the network's
+feedback factor (-6.02 dB at every corner). The disabled rows are taken at 85 C at every
+corner. Every row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - THD, 1 Vpp a side (2 Vpp differential) at 1 MHz, centred at 0.9 V (dBc)
+     - -60 (stretch -70)
+     - -90.6
+     - -89.1
+     - -86.2
+     - -92.2
+   * - THD, centred at 0.8 V (dBc, project row)
+     - -60
+     - -94.7
+     - -94.6
+     - -89.0
+     - -98.2
+   * - THD, centred at 1.0 V (dBc, project row)
+     - -60
+     - -88.4
+     - -85.6
+     - -84.1
+     - -89.6
+   * - FDA open-loop DC gain with network and pads (dB)
+     - 66
+     - 85.6
+     - 86.7
+     - 84.6
+     - 86.5
+   * - follower open-loop DC gain into its string, inputs at 0.9 V (dB)
+     - 66
+     - 80.1
+     - 82.1
+     - 80.1
+     - 80.0
+   * - the same, inputs at 0.3 V, vocm 1.6 V (dB, project row)
+     - 66
+     - 76.9
+     - 78.7
+     - 76.3
+     - 77.1
+   * - the same, inputs at 1.5 V, vocm 1.6 V (dB, project row)
+     - 66
+     - 81.9
+     - 84.3
+     - 81.9
+     - 81.7
+   * - follower phase margin (deg)
+     - 55
+     - 74.9
+     - 76.5
+     - 78.9
+     - 69.4
+   * - FDA differential loop phase margin (deg)
+     - 55
+     - 94.5
+     - 96.5
+     - 96.1
+     - 92.5
+   * - CMFB loop phase margin (deg)
+     - 55
+     - 68.2
+     - 69.9
+     - 70.3
+     - 65.2
+   * - isolation of the unselected pair at 10 MHz (dB)
+     - 60
+     - 119.9
+     - 120.0
+     - 120.0
+     - 119.8
+   * - supply current, enabled, reference included (mA)
+     - 2.4
+     - 1.568
+     - tt only
+     - tt only
+     - tt only
+   * - supply current, disabled, 85 C (uA)
+     - 1
+     - 0.011
+     - 0.008
+     - 0.008
+     - 0.025
+   * - pad leakage, disabled, 85 C (nA)
+     - 100
+     - 0.98
+     - 0.32
+     - 0.32
+     - 7.19
+   * - function, worst settled error, differential or common mode (mV)
+     - 10
+     - 1.31
+     - 1.39
+     - 1.43
+     - 1.19
+   * - break-before-make gap on both muxes (ns, project row)
+     - 0
+     - 30.8
+     - 38.3
+     - 48.0
+     - 18.4
+
+Under mismatch (30 fixed-seed samples at tt, the iq_offset bench) the differential offset
+sigma is 1.69 mV against 3 mV, the pads' common mode lies within 2.18 mV of vocm in every
+sample against 10 mV (project row), and the mean of the common-mode error plus or minus three
+sigma spans -3.39 to 2.50 mV against 5 mV (project row).
+
+The loop gains of every loop at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - follower: crossover (MHz), gain margin (dB)
+     - 67.9, 20.3
+     - 69.9, 20.2
+     - 55.7, 19.8
+     - 83.9, 20.9
+   * - FDA differential: crossover (MHz), gain margin (dB)
+     - 29.2, none below 1 GHz
+     - 30.5, none below 1 GHz
+     - 23.6, 21.4
+     - 37.2, none below 1 GHz
+   * - CMFB: crossover (MHz), gain margin (dB)
+     - 25.2, 12.8
+     - 26.5, 13.5
+     - 20.5, 13.3
+     - 31.8, 12.2
+
+Error budget of the pair
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Offset. With Rin = Rf the FDA's own input offset reaches padp - padn with its noise gain of 2,
+while each follower's offset passes once, so sigma = sqrt(sA^2 + sB^2 + 4 sF^2). The sizing
+script gives 0.84 mV for each follower (pair 0.37 mV and mirror 0.47 mV a device) and 0.84 mV
+for the FDA (pair 0.37 mV, loads 0.47 mV a device): 2.06 mV at the pads. The 30 samples of
+the iq_offset bench print each share: follower A 0.84 mV, follower B 0.87 mV and the FDA's
+summing nodes 0.71 mV in sigma, and 1.69 mV at the pads (mean 0.03 mV, samples from -3.48 to
+3.69 mV). The shares alone give sqrt(0.84^2 + 0.87^2 + 4 x 0.71^2) = 1.87 mV, more than the
+1.69 mV of the same samples, which 30 samples allow. The resistor network's share, a mismatch
+of the two feedback factors times the 0.6 V between input and output common mode at 0.9 V
+(0.4 mV estimated in the plan's review, 0.9 mV at 0.3 V), is inside the pads' figure as far as
+the kit's mismatch models give it, and the bench does not separate it.
+
+Gain error. The function bench's settled difference is 1.19 to 1.43 mV off 1.2 V over the
+corners, 0.10 to 0.12 %: the pad stage's series resistor against the 100 kOhm load and the
+finite loop gains, with Rin and Rf equal on the schematic.
+
+Distortion. The thd bench also records the differential signal at the muxes' outputs and at
+the followers' outputs (``split.raw``; ``python3 -m runab.measure thd split.raw --signal
+mux_diff`` or ``follower_diff`` in the run's folder). Each figure is the distortion of
+everything before that point, in the whole pair, HD3 in every case since HD2 cancels between
+the two sides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - muxes' outputs, mux_p - mux_n (dBc)
+     - -89.7
+     - -88.0
+     - -85.6
+     - -91.7
+   * - followers' outputs (dBc)
+     - -88.7
+     - -87.2
+     - -84.3
+     - -91.1
+   * - pads, padp - padn (dBc)
+     - -90.6
+     - -89.1
+     - -86.2
+     - -92.2
+
+The plan budgeted -85 dBc for the muxes, -84 dBc for the followers and -78 dBc for the FDA
+as amplitudes of one HD3, about -72 dBc in all. The muxes come to -85.6 dBc at ss_hot, as
+budgeted; the followers add little; and the pads are cleaner than the followers' outputs, so
+the FDA's own HD3 stands partly against what comes before it. The figures are magnitudes, so
+the shares are not split by phase here.
+
+Common mode. Without mismatch the pads' common mode settles within 0.13 to 0.73 mV of vocm
+(function bench, vocm at 1.4 V and 1.6 V). Under mismatch the CMFB amplifier's own offset
+and the mismatch of the loads against the CMFB's diodes reach the common mode: the sizing
+script gives 1.26 mV sigma (sense pair 0.37 mV a device, diode against load 0.52 % a device),
+and the 30 samples give a mean of -0.45 mV and a sigma of 0.98 mV.
+
+Supply. The sizing script gives 260 uA for each follower and 940 uA for the FDA with its
+CMFB, 1.46 mA, with the bias's 30 uA (reference and diode) 1.49 mA; the supply bench gives
+1.568 mA at tt.
+
+Enable and select
+~~~~~~~~~~~~~~~~~
+
+The function bench starts disabled, enables on I with ip at 1.5 V and in at 0.3 V (+1.2 V),
+selects Q (qp 0.3 V, qn 1.5 V, -1.2 V) and disables, with vocm at 1.4 V; then the same with
+vocm at 1.6 V. Both pads settle within 1 mV of vocm plus or minus half the difference 0.91 to
+1.14 us after en rises (ff_cold to ss_hot), about twice the plan's 0.5 us; the change from I
+to Q settles within 1 mV in 228 to 263 ns. On that change the rising pad passes its new level
+by 247 to 265 mV for a few nanoseconds and the falling pad by 52 to 58 mV, as runab's pad does
+on an upward channel change (design review R16). From the first enable to the last disable the
+pads stay within 0.57 to 2.61 V; the top figure is the kick of the disable at 6 us, at ss_hot.
+
+.. image:: figures/runab_iq_function.png
+
+Loop gain of a follower, of the FDA's differential loop and of its CMFB loop at every corner:
+
+.. image:: figures/runab_iq_loop_gain.png
+
+Both plots are drawn by ``iq_loop_plot`` and ``iq_enable_plot`` of ``datasheet/plots.py``
+(``make datasheet`` runs the iq_loop and iq_function benches for them). The committed plots
+were drawn from the run folders of ``signoff run signoff/runab_iq.toml``, the same decks at
+the same corners; source: schematic of the new blocks, extracted reused leaves.

@@ -962,6 +962,105 @@ Break-before-make on the flat macro
    select bench's 1 ns step the flat macro gives 19.4 ns at ff_cold against 19.0 ns from the
    decoder on the mux alone at 0.25 ns.
 
+Differential I/Q pair
+---------------------
+
+The pair's new blocks, the input follower and the fully differential amplifier with its CMFB,
+were sized by hand first: ``make sizing`` prints their hand values from the gm/ID tables and
+checks the cells against them. The simulated figures beside them come from ``signoff run
+signoff/runab_iq.toml`` at tt (new blocks on their schematics, reused leaves extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Simulated, tt
+   * - follower DC gain into its string (4R/3 = 26.7 kOhm), inputs at 0.9 V
+     - 84.2 dB
+     - 80.1 dB
+   * - follower GBW against its loop's crossover
+     - 77.9 MHz
+     - 67.9 MHz
+   * - follower phase margin with Cc = 1.5 pF
+     - 86.8 deg
+     - 74.9 deg
+   * - FDA DC gain with the network and pads
+     - 85.6 dB
+     - 85.6 dB
+   * - FDA differential crossover, phase margin
+     - 30.1 MHz, 85.8 deg
+     - 29.2 MHz, 94.5 deg
+   * - CMFB crossover, phase margin
+     - 23.8 MHz, 72.9 deg
+     - 25.2 MHz, 68.2 deg
+   * - offset sigma of each follower, of the FDA at its input
+     - 0.84 mV, 0.84 mV
+     - 0.84 and 0.87 mV, 0.71 mV (30 samples)
+   * - differential offset sigma at the pads
+     - 2.06 mV
+     - 1.69 mV
+   * - output common-mode sigma
+     - 1.26 mV
+     - 0.98 mV
+   * - supply current, enabled
+     - 1.46 mA and the bias
+     - 1.568 mA
+
+The follower's simulated gain and crossover lie 4 dB and 10 MHz under its hand figures, and
+its phase margin 12 deg under; the causes are not separated, and each figure stays well inside
+its row.
+
+The follower has no pdb port, although the plan's table of ports lists one: its power-down
+clamps are NMOS on pd alone, as in runab_opamp, and nothing in it needs the inverse. The FDA's
+resistor network sits in the FDA's file, as ``runab_fda_network``, which the loop bench opens
+from the amplifier.
+
+Pair: pad current while disabled, from floating compensation plates
+   The first disabled bench gave 83 nA of pad current at its worst, against 100 nA. The
+   current was not a leakage: each
+   follower's output and each FDA output follow the pads through the resistor network and the
+   pad stage while disabled, and the far plate of each Cc (xb in the follower, xp and xn in
+   the FDA) was left floating, so the capacitors discharged into the pad over tens of
+   microseconds. Each far plate now has its own pd clamp, and the figure is 7.19 nA.
+
+Pair: output common mode under mismatch with a two-unit CMFB amplifier
+   With two 46.75/0.8 um units a side in the CMFB amplifier (gm/ID about 8.5, 75 um2 a side)
+   the 30 samples of the offset bench put the pads' common mode at mean plus or minus three
+   sigma from -6.15 to 5.06 mV, over the 5 mV of the project row iq_cm_offset_3sigma. The
+   amplifier's own offset and the loads' mismatch against its diodes, divided by its gm, both
+   pass to the common mode unattenuated. Four units a side, as the FDA's pair, at gm/ID about
+   11 bring it to -3.39 to 2.50 mV (worst sample 2.18 mV against 10 mV), with the CMFB's phase
+   margin at 65.2 deg at worst. The gm that the loads see stays at half the pair's, which
+   design review Q8 asks for.
+
+Pair: the planted fault's first row
+   The fault ``cmfb_inputs_exchanged`` turns the CMFB loop positive, so the outputs run to a
+   rail. It was first aimed at a row whose bench then printed no figure, which is not a clean
+   catch: a fault counts only when the row fails on a value. It now aims at
+   iq_cm_error_mismatch, whose operating point prints 1495 mV off vocm in every sample.
+
+How the FDA's gain row is read
+   The row iq_fda_dc_gain asks for the open-loop gain of the FDA with its network and pads.
+   The loop bench breaks the differential loop at both outputs, so its DC loop gain is that
+   gain times the network's feedback factor. The voltage run also writes the summing nodes,
+   and ``python3 -m runab.measure iq_loop`` divides by their ratio to the outputs at the
+   lowest frequency (-6.02 dB at every corner). ``tests/test_loop.py`` checks the command on
+   four two-pole loops of known gain, one behind a divider of 1/2.
+
+Break-before-make on two muxes
+   The gap check of ``benches/include/gap.control`` now takes the times and channels of the
+   select changes from the deck that includes it, so the pair's select bench, whose one select
+   bit makes changes between channels 0 and 1 only, shares it with ``ctrl_gap.sp`` and the
+   port's select bench. The decoder drives both drawn muxes there: 18.4 ns at ff_cold, against
+   19.4 ns with one mux in the port.
+
+Enable time of the pair
+   The pads settle within 1 mV 0.91 to 1.14 us after enable, about twice the plan's 0.5 us
+   (design review Q9). Which node sets it (pbias, the compensation capacitors or the CMFB
+   loop coming out of power-down) is not separated yet. No row bounds the enable time, and the
+   function bench gives each window 3 us.
+
 CI time
 -------
 
@@ -1048,6 +1147,11 @@ the project.
        decoder and the mux, so channel 1's series NMOS take the shunt drive and its shunt the
        series drive
      - caught by LVS (``signoff run signoff/runab_port.toml``)
+   * - ``cmfb_inputs_exchanged.patch``
+     - the CMFB amplifier's inputs exchanged in the FDA, so the sensed common mode drives the
+       reference side and vocm the sense side
+     - caught by the row iq_cm_error_mismatch: 1495 mV off vocm in every one of the 30
+       samples (``signoff run signoff/runab_iq.toml``)
    * - ``busy_input_repeated.patch``
      - the busy gate of channel 0 takes gp2 twice and drops gp3
      - missed. The select bench stays within every bound at tt, ss_cold, ss_hot and ff_cold

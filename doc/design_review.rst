@@ -13,7 +13,10 @@ benches, layout script, and the README's set-up tried on a fresh clone), and Q3 
 reading of the plan for the drawn leaves. R11 to R14 are answered on the cascode-compensated
 core, whose figures are those of the runs named. R16 and R17 come from a reading of the drawn
 leaves, and Q11 and Q14 from a reading of the plan for the macro and the differential pair;
-they are answered on the port drawn as one macro.
+they are answered on the port drawn as one macro. Q1, Q2 and Q5 to Q10 come from the reading of
+the plan for the drawn port and runab_iq, and Q12 and Q13 from the second reading of that plan.
+They are answered on the first cut of runab_iq, its new blocks on their schematics and the
+reused leaves extracted, with the figures of ``signoff run signoff/runab_iq.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +187,26 @@ they are answered on the port drawn as one macro.
        stays 0.5 dB. The fit holds at every corner, and the model gives 75.0 dB at ff_cold.
      - model bench at every corner in ``signoff run signoff/runab.toml`` (rows model_ugf and
        sfdr_model), design notes
+   * - Q1
+     - With Rin = Rf the FDA's input offset reaches padp - padn with a noise gain of 2, so
+       sigma is sqrt(sA^2 + sB^2 + 4 sF^2); three amplifiers with the port core's pair and
+       mirror would give 2.6 to 3.7 mV against the 3 mV row, and resistor mismatch adds 0.4 to
+       0.9 mV.
+     - serious
+     - The followers and the FDA take a pair of 150 um2 a side and loads of 2 um length
+       (hand: 0.84 mV each, 2.06 mV at the pads). Over 30 samples the followers give 0.84 and
+       0.87 mV, the FDA's summing nodes 0.71 mV, just over the plan's 0.7 mV, and the pads
+       1.69 mV in sigma.
+     - row iq_offset_sigma in ``signoff run signoff/runab_iq.toml`` (30 samples at tt)
+   * - Q2
+     - At 0.15 mA a follower's gain into a 10 kOhm Rin is about 60 dB, under 66 dB; a large R
+       puts (Rin || Rf) with the FDA's input capacitance inside the FDA's loop.
+     - serious
+     - R = 20 kOhm with I5 = 120 uA (I5 R = 2.4 V), followers at 260 uA each; 1 pF across
+       every Rin and Rf. The followers give 80.0 to 82.1 dB, the FDA 84.6 to 86.7 dB, and the
+       phase margins are 69.4 deg (followers) and 92.5 deg (differential loop) at worst.
+     - rows iq_follower_dc_gain, iq_fda_dc_gain, iq_follower_phase_margin and
+       iq_dm_phase_margin at every corner
    * - Q3
      - Four leaf configurations and the extracted leaves in the port's benches would take CI
        past its 30 minutes on 8 cores.
@@ -203,6 +226,55 @@ they are answered on the port drawn as one macro.
        was sized with) and the bias mirror's output current (bias_mirror, 18 to 22 uA).
      - ``signoff/runab_ctrl.toml``, ``runab_mux.toml``, ``runab_pad.toml`` and
        ``runab_bias.toml`` at every corner
+   * - Q5
+     - With ip at 1.5 V, in at 0.3 V and vocm at 1.6 V one resistor string carries 1.5 times
+       the current of the common mode alone.
+     - minor
+     - M5 of each follower is sized for 120 uA plus the string's peak, 47 uA by the sizing
+       script, and the FDA's output stages for the pad, the string and the board load.
+       The function bench runs both pairs at +1.2 and -1.2 V with vocm at 1.4 and 1.6 V:
+       1.19 to 1.43 mV worst settled error.
+     - rows iq_function_tt and iq_function
+   * - Q6
+     - The gain-error budget left out Rs against the 100 kOhm load, 0.1 %.
+     - minor
+     - Counted; the settled difference is 0.10 to 0.12 % off 1.2 V over the corners.
+     - rows iq_function_tt and iq_function
+   * - Q7
+     - The CMFB amplifier's own offset reaches the output common mode unattenuated.
+     - minor
+     - The CMFB amplifier takes four 46.75/0.8 um units a side; with two units a side the
+       30 samples spanned -6.15 to 5.06 mV at mean plus or minus three sigma, now -3.39 to
+       2.50 mV (design notes). Every sample stays within 2.18 mV of vocm.
+     - project rows iq_cm_offset_3sigma (5 mV) and iq_cm_error_mismatch (10 mV), 30 samples
+       of the iq_offset bench at tt
+   * - Q8
+     - The CMFB loop has a feedback factor of 1 against the differential loop's 1/2 and
+       crosses near the output pole.
+     - minor
+     - The gm that the CMFB applies to the loads, half its pair's, equals half the FDA's
+       input gm (441 uS each by the sizing script). Its loop crosses at 20.5 to 31.8 MHz with
+       65.2 deg at worst.
+     - row iq_cm_phase_margin at every corner, loop gain plot in the datasheet
+   * - Q9
+     - pbias drives more PMOS units, so the enable time grows; the reading of the 2.4 mA limit
+       was not stated.
+     - minor
+     - The limit reads as the port's 1.2 mA once for each pad; the pair draws 1.568 mA at tt.
+       Its pbias drives 73 units (13 in each follower, 47 in the FDA). The pads settle within
+       1 mV 0.91 to 1.14 us after enable, about twice the plan's 0.5 us, inside the function
+       bench's 3 us window.
+     - rows iq_supply_current and iq_function; enable_ns printed by the function bench
+   * - Q10
+     - No sense pair on the outputs follows the pads' 0.8 to 2.2 V, and averaging resistors
+       join the two pads while disabled.
+     - serious
+     - 200 kOhm rppd averaging resistors (ten times R) into a PMOS CMFB amplifier whose inputs
+       sit at vocm, with a transmission gate in series on each side that opens while disabled.
+       The function bench runs 1.2 V between the inputs with vocm at 1.4 and 1.6 V (common
+       mode within 0.73 mV); the disabled bench holds each pad at 0 V and at the supply with
+       the other on its board load: 7.19 nA at worst.
+     - rows iq_function and iq_disabled_leakage at every corner
    * - Q11
      - CI time: the last run took 80 CPU-minutes, and the macro's flat thd runs with its DRC
        and LVS and runab_iq's benches at four corners would add about 110 more, past 30
@@ -212,9 +284,28 @@ they are answered on the port drawn as one macro.
        planted fault is judged by LVS alone. ``scripts/run_time.py`` reads each configuration's
        bench seconds from its run folders. A fresh-clone ``.ci/run`` with the macro took
        13 minutes 39 seconds and 85 CPU-minutes on 8 cores, the macro's configuration 785 s of
-       bench time. runab_iq is not built yet; its plan reads the CMFB amplifier's offset from
-       the offset bench's samples, with no transient under mismatch.
+       bench time. runab_iq reads the CMFB amplifier's offset from the 30 samples of its
+       offset bench, one operating point each, with no transient under mismatch; its
+       configuration's benches took 2333 s in a run alone (thd 1230 s over 12 runs, offset
+       283 s over 30), and ``.ci/run`` with it is timed in the README.
      - CI time, written in the README
+   * - Q12
+     - The THD budget of the pair was summed as powers, and the follower's load was called
+       light.
+     - minor
+     - Shares as amplitudes of one HD3. The pair gives -84.1 to -98.2 dBc over the corners and
+       both range rows, -86.2 dBc at 0.9 V at ss_hot; the muxes' outputs carry -85.6 dBc
+       there, the followers' -84.3 dBc (datasheet, error budget of the pair).
+     - rows iq_thd and iq_thd_stretch at every corner
+   * - Q13
+     - A follower sized for 66 dB at 0.9 V falls to about 59 to 61 dB with its input at
+       0.3 V, and its M5 sinks a quarter of I5 at a VDS of 0.3 V there.
+     - minor
+     - I5 R of 2.4 V and M5 of 8 units, at gm/ID about 16 at its peak (VDS,sat about 0.12 V).
+       With the inputs at 0.3 V and vocm at 1.6 V the followers hold 76.3 dB at worst, at
+       1.5 V 81.7 dB; iq_thd with each input centred at 0.8 and 1.0 V gives -84.1 dBc at
+       worst.
+     - project rows iq_follower_dc_gain_range and iq_thd_range in ``signoff/runab_iq.toml``
    * - Q14
      - Once the macro is drawn only the benches that instantiate runab see its wiring. loop,
        offset, thd_buffer, mux_thd and thd_mux kept their estimated wire loads, so the binding

@@ -1,6 +1,10 @@
 # RUNAB
 
-RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It routes one of four baseband nodes (I, Q, detector and bias monitor) through a 4:1 T-switch mux to a two-stage Miller op amp wired as a unity-gain follower, its Miller capacitor returned through a cascode of the first stage's mirror, which drives an analog pad and its 7.5 pF || 100 kOhm off-chip load through an rppd series resistor with gate-off clamps. A mirror fed from a 10 uA bench reference biases the op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make switch drives and the buffer's power-down. Every device is sg13_hv MOS, Cc is a cap_cmim, the series and bias resistors are rppd and the resistor on the output source's gates is rhigh. The port is drawn as one macro of 215.5 x 238.5 um with its LEF: the five leaves, each drawn and signed off on its own, are placed and wired by `layout/runab.py` inside a vdd and vss ring, and every port row is simulated on the whole macro extracted flat, the wiring between the leaves included.
+RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2, in two IPs. `runab` routes one of four baseband nodes to one analog pad; `runab_iq` routes either differential baseband pair, I or Q, whole to two pads with their common mode set to a board reference. Both drive pads loaded with 7.5 pF || 100 kOhm to 1.5 V, from inputs of 0.3 to 1.5 V behind 2 kOhm, on 3.0 to 3.6 V and -40 to 85 C, and both are built of sg13_hv MOS, cap_cmim capacitors and rppd resistors.
+
+## runab
+
+runab routes one of four baseband nodes (I, Q, detector and bias monitor) through a 4:1 T-switch mux to a two-stage Miller op amp wired as a unity-gain follower, its Miller capacitor returned through a cascode of the first stage's mirror, which drives an analog pad and its 7.5 pF || 100 kOhm off-chip load through an rppd series resistor with gate-off clamps. A mirror fed from a 10 uA bench reference biases the op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make switch drives and the buffer's power-down. Every device is sg13_hv MOS, Cc is a cap_cmim, the series and bias resistors are rppd and the resistor on the output source's gates is rhigh. The port is drawn as one macro of 215.5 x 238.5 um with its LEF: the five leaves, each drawn and signed off on its own, are placed and wired by `layout/runab.py` inside a vdd and vss ring, and every port row is simulated on the whole macro extracted flat, the wiring between the leaves included.
 
 ```
  in0..in3 (2 kOhm sources)
@@ -16,7 +20,7 @@ RUNAB is the analog observation port of a 2.4 GHz transceiver on IHP SG13G2. It 
 
 The blocks above are the leaves of one drawn macro, `runab`, which the port benches simulate extracted flat.
 
-## Results
+### Results of runab
 
 Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), from one run of `make check` in `.ci/run` on a fresh clone. The port rows come from `signoff run signoff/runab.toml`, which simulates the whole port drawn as one macro and extracted flat, the wiring between the leaves included (source: extracted macro). The open-loop rows (gain, phase margin, offset) break the loop, so their benches simulate the op amp, bias and pad stage extracted from their own layouts, loaded with the macro's wiring as its flat extraction gives it (source: extracted leaves). The leaf rows come from the configuration of each leaf, which simulates that leaf extracted, with the blocks around it on their schematics (source: extracted). The disabled rows run every corner at 85 C.
 
@@ -59,13 +63,60 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 | pad stage alone, pad leakage | at most 100 nA | 0.18 nA | ff, 3.6 V, 85 C | signoff/runab_pad.toml | extracted |
 | pad stage alone, capacitance at 1 MHz (project row) | at most 80 fF | 24.9 fF | ss_hot | signoff/runab_pad.toml | extracted |
 
-Each of the seven configurations in `signoff/` ends in SIGNOFF PASS: every row of runab is met at every corner, the stretch rows included. `signoff/pending` holds one item, runab_iq, the differential I/Q pair, whose locked rows are copied into `signoff/` but which is not built yet, so none of its rows is run. The macro and every leaf are DRC clean and LVS matched, the macro's LEF agrees with its layout, and each planted fault is caught. The faults are a bias diode of the wrong width and a compensation capacitor drawn too narrow (both in schematic and layout, caught by the supply current and the phase margin), swapped select bits in the decoder RTL (logic bench), the pair's gate lines crossed in the op amp layout, a shunt drain left off its mid node in the mux layout, and the switch drives gn1 and sh1 exchanged between the decoder and the mux in the macro (all three by LVS). The model's 5 MHz SFDR now holds at ff_cold too (74.95 dB), because the model carries a share of HD2 that stays flat in frequency, which the extracted core shows there.
+Each of the seven configurations of runab and its leaves in `signoff/` ends in SIGNOFF PASS: every row of runab is met at every corner, the stretch rows included. The macro and every leaf are DRC clean and LVS matched, the macro's LEF agrees with its layout, and each planted fault is caught. The faults are a bias diode of the wrong width and a compensation capacitor drawn too narrow (both in schematic and layout, caught by the supply current and the phase margin), swapped select bits in the decoder RTL (logic bench), the pair's gate lines crossed in the op amp layout, a shunt drain left off its mid node in the mux layout, and the switch drives gn1 and sh1 exchanged between the decoder and the mux in the macro (all three by LVS). The model's 5 MHz SFDR now holds at ff_cold too (74.95 dB), because the model carries a share of HD2 that stays flat in frequency, which the extracted core shows there.
 
 The datasheet (`doc/datasheet.rst`) gives every row at each corner, the error budget (offset from 30 and 300 samples beside the hand estimate, the distortion of the mux and of the buffer, noise from `.noise`), the compensation and the phase margin over 0.1 to 100 pF of load, the pad's excursions on enable and on a channel change, the model, the decoder and the macro's layout with its pins and wiring. The design notes (`doc/design_notes.rst`) hold every design failure with its cause and fix, the three attempts at the 5 MHz SFDR, and the runs made once outside CI: the crossings of the ranges (`make crossings`), the offset at ss_hot and ff_cold, and the 5 MHz runs of the model and of the buffer. The offset runs at ss_hot and ff_cold and the first 5 MHz runs were taken on the earlier Miller core, the crossings, the load sweep and the 300-sample offset on the leaves extracted one by one before the macro was drawn, as their sections say.
 
 ![RUNAB macro layout](doc/figures/runab_layout.png)
 
 The leaves' pictures are in `doc/figures/`, and the datasheet's Layout section gives the size and wiring capacitance of the macro and of each leaf.
+
+## runab_iq
+
+runab_iq observes either differential baseband pair, I (ip, in) or Q (qp, qn), on two pads, padp and padn, with their common mode set to a board reference, vocm (1.5 V within 0.1 V), so that a differential probe or ADC sees the baseband as it is. Two runab_mux pick the pair, one a side (channel 0 I, channel 1 Q, channels 2 and 3 tied to vss and held open). Two input followers, the runab_opamp topology resized for their load, keep the observed nodes unloaded and drive a fully differential amplifier (FDA) with Rin = Rf = 20 kOhm of rppd and 1 pF across each resistor, so that padp - padn follows the selected difference with a gain of one. A common-mode feedback loop senses the outputs through 200 kOhm averaging resistors, whose series switches open while disabled, into an amplifier whose inputs sit at vocm, and sets the pads' common mode to vocm. One runab_ctrl with sel1 tied to vss drives both muxes, one runab_bias biases the followers and the FDA, and two runab_pad stages drive the pads; these four leaves are runab's, unchanged. The new blocks are `cells/runab_iq_follower.spice` and `cells/runab_fda.spice`, joined in `cells/runab_iq.spice`. They are a first cut of transistors, not drawn yet, so every figure below simulates them on their schematics (kit models, no wiring) with the reused leaves extracted from their layouts.
+
+```
+ ip, qp --> runab_mux (p) -- mux_p --> runab_iq_follower -- follower_p --+
+                                                                          runab_fda -- outp --> runab_pad --> padp
+ in, qn --> runab_mux (n) -- mux_n --> runab_iq_follower -- follower_n --+  Rin = Rf     outn --> runab_pad --> padn
+                                                                            CMFB to vocm      (each pad: 7.5 pF || 100 kOhm to 1.5 V)
+ sel en --> runab_ctrl (sel1 = vss) --> both muxes' drives, pd, pdb
+ iref --> runab_bias --> pbias (followers and FDA)
+```
+
+### Results of runab_iq
+
+Every figure is the worst over the four corners of runab, from `signoff run signoff/runab_iq.toml` as `make check` runs it (source: schematic of the new blocks with the reused leaves extracted). The disabled rows run every corner at 85 C.
+
+| row | limit | figure | corner | run | source |
+|---|---|---|---|---|---|
+| THD, 1 Vpp a side (2 Vpp differential) at 1 MHz, inputs centred at 0.9 V, padp - padn | at most -60 dBc | -86.2 dBc | ss_hot | signoff/runab_iq.toml | schematic |
+| THD, inputs centred at 0.8 V and at 1.0 V (project row) | at most -60 dBc | -84.1 dBc | ss_hot, 1.0 V | signoff/runab_iq.toml | schematic |
+| FDA open-loop DC gain, with its network and the pads | at least 66 dB | 84.6 dB | ss_hot | signoff/runab_iq.toml | schematic |
+| follower open-loop DC gain into its resistor string, worst of the two | at least 66 dB | 80.0 dB | ff_cold | signoff/runab_iq.toml | schematic |
+| follower DC gain, inputs at 0.3 V and at 1.5 V, vocm 1.6 V (project row) | at least 66 dB | 76.3 dB | ss_hot, 0.3 V | signoff/runab_iq.toml | schematic |
+| follower phase margin | at least 55 deg | 69.4 deg | ff_cold | signoff/runab_iq.toml | schematic |
+| FDA differential loop phase margin | at least 55 deg | 92.5 deg | ff_cold | signoff/runab_iq.toml | schematic |
+| common-mode loop phase margin | at least 55 deg | 65.2 deg | ff_cold | signoff/runab_iq.toml | schematic |
+| differential offset sigma, 30 samples | at most 3 mV | 1.69 mV | tt | signoff/runab_iq.toml | schematic |
+| pads' common mode against vocm, every one of 30 samples (project row) | at most 10 mV | 2.18 mV | tt, sample 12 | signoff/runab_iq.toml | schematic |
+| pads' common mode against vocm, mean plus three sigma, 30 samples (project row) | at most 5 mV | 2.50 mV (mean minus three sigma -3.39 mV) | tt | signoff/runab_iq.toml | schematic |
+| isolation of the unselected pair at 10 MHz | at least 60 dB | 119.8 dB | ff_cold | signoff/runab_iq.toml | schematic |
+| supply current, enabled, reference included | at most 2.4 mA | 1.568 mA | tt | signoff/runab_iq.toml | schematic |
+| supply current, disabled | at most 1 uA | 0.025 uA | ff, 3.6 V, 85 C | signoff/runab_iq.toml | schematic |
+| pad leakage, disabled, each pad held at 0 V and at the supply | at most 100 nA | 7.19 nA | ff, 3.6 V, 85 C | signoff/runab_iq.toml | schematic |
+| function, settled differential and common-mode error, typical corner | at most 10 mV | 1.31 mV | tt | signoff/runab_iq.toml | schematic |
+| function, every corner | at most 10 mV | 1.43 mV | ss_hot | signoff/runab_iq.toml | schematic |
+| THD, stretch | at most -70 dBc | -86.2 dBc | ss_hot | signoff/runab_iq.toml | schematic |
+| select change, break-before-make gap on both muxes (project row) | at least 0 ns | 18.4 ns | ff_cold | signoff/runab_iq.toml | schematic |
+
+`signoff run signoff/runab_iq.toml` ends in SIGNOFF PASS: every row is met at every corner, the stretch row included, and its planted fault, the CMFB amplifier's inputs exchanged, is caught by the common-mode row under mismatch (1495 mV off vocm in every sample). `signoff/pending` holds one item, the drawing of the pair's new blocks and of its top cell, which is not made yet, so no row of runab_iq is judged on an extracted layout. The function bench enables the pair on I at +1.2 V between the inputs, selects Q at -1.2 V and disables it, with vocm at 1.4 V and again at 1.6 V; both pads settle at vocm plus or minus half the difference within 1 mV in 0.91 to 1.14 us after enable (ff_cold to ss_hot).
+
+![runab_iq enable and select at tt](doc/figures/runab_iq_function.png)
+
+![runab_iq loop gains at every corner](doc/figures/runab_iq_loop_gain.png)
+
+Both plots were drawn from the run folders of `signoff run signoff/runab_iq.toml` by `datasheet/plots.py` (schematic of the new blocks, reused leaves extracted). The datasheet's runab_iq section gives every row at each corner, the sizes, the loops' crossovers and the pair's error budget: the offset of the three amplifiers with the FDA's noise gain of 2, the gain error, the distortion at the muxes', the followers' and the pads' outputs, and the common-mode error.
 
 ## Set-up
 
@@ -74,7 +125,7 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp, compiles the follower model, draws the five leaves and the macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, ending with its results table. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the offset row's 30 samples. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes 23 seconds of wall time and 14 CPU-minutes. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
+`make` builds the gm/ID tables, prints the sizing of the op amp and of the pair's follower and FDA, compiles the follower model, draws the five leaves and the macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, then every testbench of runab_iq at the typical corner, ending with the results tables of both. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the 30 samples of both offset rows. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes 23 seconds of wall time and 14 CPU-minutes. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
 
 `make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME it took 13 minutes 39 seconds of wall time and 85 CPU-minutes (user and system) on 8 cores, and 14 minutes 28 seconds and 92 CPU-minutes on the commit that added these documents, with every figure the same, against the 30 minutes that CI allows. `python3 scripts/run_time.py` sums the seconds between the first and last file of each run folder under `build/signoff/`, by configuration and bench. In that run the port's configuration took 4787 s over 107 runs, most of it the function bench (34 runs, 30 of them mismatch samples, 1318 s), the thd bench (12 runs, 1314 s), the isolation bench (698 s) and the model bench (642 s); the decoder's configuration took 1262 s, nearly all of it its break-before-make bench (1183 s over four corners); the macro's configuration 785 s for its four flat thd runs, and the other leaves 57 to 469 s. Those seconds are wall time with the configurations sharing the cores, so their sum (127 minutes) overstates the CPU time.
 
@@ -86,10 +137,10 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngs
 
 | folder | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block, and the top `runab` |
-| `benches/` | ngspice testbenches, named as the figures of the specification |
-| `runab/` | measurement code: THD and SFDR from a transient record, loop gain and margins from two AC runs; the model bench and its fit |
-| `scripts/` | gm/ID tables from kit sweeps, the op amp sizing, the wiring capacitance between the leaves, and the bench times of a sign-off run |
+| `cells/` | one hand-written SPICE subcircuit a block, and the tops `runab` and `runab_iq` |
+| `benches/` | ngspice testbenches, named as the figures of the specification; those of runab_iq in `benches/iq/` |
+| `runab/` | measurement code: THD and SFDR from a transient record, loop gain and margins from two AC runs (the pair's four loops too); the model bench and its fit |
+| `scripts/` | gm/ID tables from kit sweeps, the sizing of the op amp and of the pair's follower and FDA, the wiring capacitance between the leaves, and the bench times of a sign-off run |
 | `layout/` | one gdstk script a leaf, drawing it from the kit's PCells with the shared helpers of `draw.py`, the macro's script `runab.py`, which places and wires the leaves and writes the LEF, and the picture script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the four crossing corners, run once outside CI |
