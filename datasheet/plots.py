@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from runab import MeasurementError, loopgain, rawfile
-from runab.measure import IQ_LOOP_VECTORS, read_loop
+from runab.measure import IQ_LOOP_VECTORS, LOOP_VECTORS, read_loop
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
@@ -19,15 +19,21 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "#303030", "ss_cold": "#3060d0", "ss_hot": "#d03030", "ff_cold": "#2e9d3c"}
 
 
-def loop_plot(runs):
-    figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+def draw_loop(magnitude_axis, phase_axis, bench_runs, loop, vectors, digits):
+    """|T| and its phase at every corner, from the loop's two injection runs in each corner's folder."""
     for corner in CORNERS:
-        folder = runs / "loop" / corner
-        frequency, gain = read_loop(folder / "loop_v.raw", folder / "loop_i.raw")
+        folder = bench_runs / corner
+        frequency, gain = read_loop(folder / f"{loop}_v.raw", folder / f"{loop}_i.raw", vectors)
         figures = loopgain.margins(frequency, gain)
-        label = f"{corner}: {figures['ugf_hz'] / 1e6:.1f} MHz, {figures['phase_margin_deg']:.1f} deg"
+        label = (f"{corner}: {figures['ugf_hz'] / 1e6:.{digits}f} MHz, "
+                 f"{figures['phase_margin_deg']:.{digits}f} deg")
         magnitude_axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
         phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+
+
+def loop_plot(runs):
+    figure, (magnitude_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    draw_loop(magnitude_axis, phase_axis, runs / "loop", "loop", LOOP_VECTORS, 1)
 
     magnitude_axis.axhline(0, color="#909090", linewidth=0.8)
     phase_axis.axhline(-180 + 55, color="#909090", linewidth=0.8, linestyle="--")
@@ -120,13 +126,7 @@ def iq_loop_plot(runs):
     titles = {"a": "follower A", "dm": "fda, differential", "cm": "fda, common mode"}
     for column, loop in enumerate(titles):
         magnitude_axis, phase_axis = axes[0, column], axes[1, column]
-        for corner in CORNERS:
-            folder = runs / "iq_loop" / corner
-            frequency, gain = read_loop(folder / f"{loop}_v.raw", folder / f"{loop}_i.raw", IQ_LOOP_VECTORS)
-            figures = loopgain.margins(frequency, gain)
-            label = f"{corner}: {figures['ugf_hz'] / 1e6:.0f} MHz, {figures['phase_margin_deg']:.0f} deg"
-            magnitude_axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=label)
-            phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+        draw_loop(magnitude_axis, phase_axis, runs / "iq_loop", loop, IQ_LOOP_VECTORS, 0)
         magnitude_axis.axhline(0, color="#909090", linewidth=0.8)
         phase_axis.axhline(-180 + 55, color="#909090", linewidth=0.8, linestyle="--")
         phase_axis.set_ylim(-200, 10)
