@@ -10,7 +10,8 @@ resistor, and gate-off clamps sit on the pad. A mirror fed from a 10 uA referenc
 op amp, and a decoder of hv CMOS gates turns the select and enable pins into break-before-make
 switch drives and the buffer's power-down. Every transistor is sg13_hv MOS on IHP SG13G2, Cc
 is a cap_cmim, the series and bias resistors are rppd, and the resistor on M6's gates is
-rhigh. The port is one drawn macro, 215.5 x 238.5 um, with its LEF.
+rhigh. The port is one drawn macro, 215.5 x 238.5 um, with its LEF. The last section gives
+the second IP, runab_iq, which observes a whole differential I/Q pair on two pads.
 
 .. code-block:: text
 

@@ -1103,6 +1103,15 @@ These are wall seconds with about twelve processes on eight cores, so they overs
 by about half. The flat macro costs the port's benches little: its extraction holds 1035
 capacitors, against 1072 in the five leaves extracted alone.
 
+With runab_iq's configuration added, ``.ci/run`` took 21 minutes 39 seconds of wall time and
+148 CPU-minutes on a fresh clone with an empty HOME, on 8 cores. By its run folders runab_iq's
+benches took 6685 s over 71 runs there (iq_thd 3510 s over 12 runs, iq_offset 1015 s over 30
+samples), and 2333 s in a run of the configuration alone (5 minutes 57 seconds, 44
+CPU-minutes), so the eight configurations side by side stretch each run's wall seconds about
+threefold. The pair's planted fault took 44 s alone and 84 s in CI: its one row,
+iq_cm_error_mismatch, runs 30 operating points. No transient runs under mismatch for the pair
+(design review Q11).
+
 Planted faults
 --------------
 

@@ -125,9 +125,9 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp and of the pair's follower and FDA, compiles the follower model, draws the five leaves and the macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, then every testbench of runab_iq at the typical corner, ending with the results tables of both. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the 30 samples of both offset rows. On a fresh clone with an empty HOME, on 8 cores, `make` took 4 minutes 23 seconds of wall time and 14 CPU-minutes. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
+`make` builds the gm/ID tables, prints the sizing of the op amp and of the pair's follower and FDA, compiles the follower model, draws the five leaves and the macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, then every testbench of runab_iq at the typical corner, ending with the results tables of both. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the 30 samples of both offset rows. On a fresh clone with an empty HOME, on 8 cores, `make` took 7 minutes 26 seconds of wall time and 29 CPU-minutes (commit aef34cf), 4 minutes 23 seconds and 14 CPU-minutes before runab_iq was added. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
 
-`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME it took 13 minutes 39 seconds of wall time and 85 CPU-minutes (user and system) on 8 cores, and 14 minutes 28 seconds and 92 CPU-minutes on the commit that added these documents, with every figure the same, against the 30 minutes that CI allows. `python3 scripts/run_time.py` sums the seconds between the first and last file of each run folder under `build/signoff/`, by configuration and bench. In that run the port's configuration took 4787 s over 107 runs, most of it the function bench (34 runs, 30 of them mismatch samples, 1318 s), the thd bench (12 runs, 1314 s), the isolation bench (698 s) and the model bench (642 s); the decoder's configuration took 1262 s, nearly all of it its break-before-make bench (1183 s over four corners); the macro's configuration 785 s for its four flat thd runs, and the other leaves 57 to 469 s. Those seconds are wall time with the configurations sharing the cores, so their sum (127 minutes) overstates the CPU time.
+`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME, on the commit that added the runab_iq documents (e8c9383), it took 21 minutes 39 seconds of wall time and 148 CPU-minutes (user and system) on 8 cores, against the 30 minutes that CI allows; the commits after it change only documents and the plot script, which `make check` does not run. Before runab_iq was added, the same run took 13 minutes 39 seconds and 85 CPU-minutes. `python3 scripts/run_time.py` sums the seconds between the first and last file of each run folder under `build/signoff/`, by configuration and bench. In that run the port's configuration took 8504 s over 107 runs (thd 2599 s, function 2310 s over 34 runs, model 1332 s, isolation 1187 s), runab_iq's 6685 s over 71 runs (iq_thd 3510 s over 12 runs, iq_offset 1015 s over 30 samples, iq_function 544 s), the decoder's 2037 s, the macro's 1228 s for its four flat thd runs, and the other leaves 19 to 677 s. Those seconds are wall time with eight configurations sharing the cores, so their sum (5.4 hours) overstates the CPU time about twice; runab_iq's benches took 2333 s in a run of its configuration alone, 5 minutes 57 seconds of wall time and 44 CPU-minutes.
 
 `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI. `make load-sweep` runs the loop bench over 0.1 to 100 pF of pad load and the function bench over 1 to 100 pF at every corner, and `make offset-300` the offset bench with 300 mismatch samples at tt; the datasheet records both. `make datasheet` runs the datasheet's own benches (noise, the mux and the buffer alone, the buffer at 5 MHz) through `datasheet/runab_datasheet.toml` and redraws its plots. `make logic` and `make flow` run the decoder RTL's testbench and its OpenROAD flow alone.
 
