@@ -33,16 +33,19 @@ def read_loop(raw_v, raw_i, names=LOOP_VECTORS):
     return voltage_run.axis, gain
 
 
-def measure_loop(arguments):
-    frequency, gain = read_loop(arguments.raw_v, arguments.raw_i)
+def loop_margins(frequency, gain):
+    """Margins of T, and a note in place of the gain margin where the phase stays above -180 deg."""
     figures = loopgain.margins(frequency, gain)
-
-    notes = []
+    note = None
     if figures["gain_margin_db"] is None:
         del figures["gain_margin_db"]
-        notes.append(f"# no gain margin: the phase of T stays above -180 deg "
-                     f"up to {frequency[-1]:.4g} Hz")
-    return figures, notes
+        note = f"no gain margin: the phase of T stays above -180 deg up to {frequency[-1]:.4g} Hz"
+    return figures, note
+
+
+def measure_loop(arguments):
+    figures, note = loop_margins(*read_loop(arguments.raw_v, arguments.raw_i))
+    return figures, [f"# {note}"] if note else []
 
 
 def measure_iq_loop(arguments):
@@ -51,14 +54,11 @@ def measure_iq_loop(arguments):
     for loop in ("a", "b", "dm", "cm"):
         frequency, gain = read_loop(f"{arguments.folder}/{loop}_v.raw", f"{arguments.folder}/{loop}_i.raw",
                                     IQ_LOOP_VECTORS)
-        margins = loopgain.margins(frequency, gain)
+        margins, note = loop_margins(frequency, gain)
         prefix = {"a": "follower_a", "b": "follower_b"}.get(loop, loop)
-        for name, value in margins.items():
-            if value is None:
-                notes.append(f"# {prefix}: no gain margin, the phase of T stays above -180 deg "
-                             f"up to {frequency[-1]:.4g} Hz")
-            else:
-                figures[f"{prefix}_{name}"] = value
+        figures.update({f"{prefix}_{name}": value for name, value in margins.items()})
+        if note:
+            notes.append(f"# {prefix}: {note}")
 
     # the followers' rows take the worse of the two
     for name in ("dc_gain_db", "phase_margin_deg"):

@@ -183,6 +183,28 @@ def print_devices(table):
               f"{device.width * device.length:6.1f}  {units:24} {device.point['vgs']:5.2f}  {device.gm * 1e6:6.1f}  {device.gds * 1e6:6.2f}")
 
 
+def first_stage_gain(pair, load, cascode):
+    # the pair's gds against the cascoded load
+    return pair.gm / (pair.gds + load.gds * cascode.gds / cascode.gm)
+
+
+def print_cc_table(gm1, gm5, c1, cl, cc_bench):
+    # cc that gives the phase margin from the exact pole expression, beside the loop bench's
+    exact = indirect_cc(gm1, gm5, c1, cl, PHASE_MARGIN)
+    print(f"Cc for {PHASE_MARGIN:.0f} deg      Cc/pF   GBW/MHz  p2/MHz  PM/deg")
+    for label, cc in (("returned by cascode", exact), ("loop bench", cc_bench)):
+        gbw = gm1 / cc / (2 * math.pi)
+        p2 = indirect_pole(gm5, cc, c1, cl) / (2 * math.pi)
+        print(f"{label:22} {cc * 1e12:6.2f}   {gbw / 1e6:6.1f}   {p2 / 1e6:6.1f}   {90 - math.degrees(math.atan(gbw / p2)):5.1f}")
+
+
+def input_offset(pair, load):
+    # threshold mismatch of the pair and of its load, referred to the input: a device each, and all four
+    pair_vt = AVT_P / math.sqrt(pair.width * pair.length)
+    load_vt = AVT_N / math.sqrt(load.width * load.length) * load.gm / pair.gm
+    return pair_vt, load_vt, math.sqrt(2 * pair_vt ** 2 + 2 * load_vt ** 2)
+
+
 def main():
     # pair, mirror and cascodes in units for their common-centroid rows
     pair_unit = Device("M1 unit", "pmos", 0.8, TAIL / 2 / PAIR_UNITS, width=PAIR_FINGERS * PAIR_FINGER)
@@ -219,8 +241,7 @@ def main():
     gm1, gm5 = pair.gm, second.gm
     c1 = second.cgs + cascode.cdd + pair.cdd
     cl = PAD_LOAD + PAD_STAGE + WIRE_OUT + second.cdd + source.cdd
-    cascoded = load.gds * cascode.gds / cascode.gm
-    gain1 = gm1 / (pair.gds + cascoded)
+    gain1 = first_stage_gain(pair, load, cascode)
     gain2 = gm5 / (second.gds + source.gds + 1 / 100e3)
     print()
     print(f"gm1 = {gm1 * 1e6:.0f} uS, gm5 = {gm5 * 1e3:.2f} mS, gm5/gm1 = {gm5 / gm1:.1f}")
@@ -229,13 +250,8 @@ def main():
     print(f"DC gain = {20 * math.log10(gain1):.1f} + {20 * math.log10(gain2):.1f} = "
           f"{20 * math.log10(gain1 * gain2):.1f} dB (100 kOhm load counted, the pair's gds sets the first stage)")
 
-    exact = indirect_cc(gm1, gm5, c1, cl, PHASE_MARGIN)
     print()
-    print(f"Cc for {PHASE_MARGIN:.0f} deg      Cc/pF   GBW/MHz  p2/MHz  PM/deg")
-    for label, cc in (("returned by cascode", exact), ("loop bench", CC_SPICE)):
-        gbw = gm1 / cc / (2 * math.pi)
-        p2 = indirect_pole(gm5, cc, c1, cl) / (2 * math.pi)
-        print(f"{label:22} {cc * 1e12:6.2f}   {gbw / 1e6:6.1f}   {p2 / 1e6:6.1f}   {90 - math.degrees(math.atan(gbw / p2)):5.1f}")
+    print_cc_table(gm1, gm5, c1, cl, CC_SPICE)
     miller = miller_pole(gm5, CC_SPICE, c1, cl) / (2 * math.pi)
     buffer = cascode.gm / (load.cdd + cascode.cgs) / (2 * math.pi)
     mirror_pole = load.gm / (2 * load.cgg + cascode.cdd + pair.cdd) / (2 * math.pi)
@@ -244,9 +260,7 @@ def main():
           f"cascode buffer pole gm4c/(Cdd4 + Cgs4c) at {buffer / 1e6:.0f} MHz")
     print("the mirror's pole and the wiring take the rest of the margin, so the loop bench needs a larger Cc")
 
-    pair_vt = AVT_P / math.sqrt(pair.width * pair.length)
-    mirror_vt = AVT_N / math.sqrt(load.width * load.length) * load.gm / gm1
-    offset = math.sqrt(2 * pair_vt ** 2 + 2 * mirror_vt ** 2)
+    pair_vt, mirror_vt, offset = input_offset(pair, load)
     print(f"offset sigma from threshold mismatch: pair {pair_vt * 1e3:.2f} mV and mirror {mirror_vt * 1e3:.2f} mV "
           f"a device, {offset * 1e3:.2f} mV in all")
 
@@ -295,7 +309,7 @@ def follower(source_unit, cascode_bias):
 
     # the string: rin to a summing node that moves a quarter as far, so 4R/3 at DC
     load_conductance = 3 / (4 * NETWORK_R)
-    gain1 = pair.gm / (pair.gds + load.gds * cascode.gds / cascode.gm)
+    gain1 = first_stage_gain(pair, load, cascode)
     gain2 = second.gm / (second.gds + source.gds + load_conductance)
     c1 = second.cgs + cascode.cdd + pair.cdd
     cl = NETWORK_C + NETWORK_PARASITIC + second.cdd + source.cdd
@@ -303,18 +317,11 @@ def follower(source_unit, cascode_bias):
           f"M5 at its peak: gm/ID {second_peak.point['gm_id']:.1f}, VDS,sat about {2 / second_peak.point['gm_id']:.2f} V")
     print(f"DC gain = {20 * math.log10(gain1):.1f} + {20 * math.log10(gain2):.1f} = "
           f"{20 * math.log10(gain1 * gain2):.1f} dB into 4R/3 = {4 * NETWORK_R / 3 / 1e3:.1f} kOhm")
-    exact = indirect_cc(pair.gm, second.gm, c1, cl, PHASE_MARGIN)
     print(f"C1 = {c1 * 1e12:.3f} pF, CL' = {cl * 1e12:.2f} pF")
-    print(f"Cc for {PHASE_MARGIN:.0f} deg      Cc/pF   GBW/MHz  p2/MHz  PM/deg")
-    for label, cc in (("returned by cascode", exact), ("loop bench", FOLLOWER_CC_SPICE)):
-        gbw = pair.gm / cc / (2 * math.pi)
-        p2 = indirect_pole(second.gm, cc, c1, cl) / (2 * math.pi)
-        print(f"{label:22} {cc * 1e12:6.2f}   {gbw / 1e6:6.1f}   {p2 / 1e6:6.1f}   {90 - math.degrees(math.atan(gbw / p2)):5.1f}")
+    print_cc_table(pair.gm, second.gm, c1, cl, FOLLOWER_CC_SPICE)
     mirror_pole = load.gm / (2 * load.cgg + cascode.cdd + pair.cdd) / (2 * math.pi)
     print(f"mirror pole at {mirror_pole / 1e6:.0f} MHz")
-    pair_vt = AVT_P / math.sqrt(pair.width * pair.length)
-    mirror_vt = AVT_N / math.sqrt(load.width * load.length) * load.gm / pair.gm
-    offset = math.sqrt(2 * pair_vt ** 2 + 2 * mirror_vt ** 2)
+    pair_vt, mirror_vt, offset = input_offset(pair, load)
     print(f"offset sigma: pair {pair_vt * 1e3:.2f} mV and mirror {mirror_vt * 1e3:.2f} mV a device, "
           f"{offset * 1e3:.2f} mV in all")
     supply = FOLLOWER_TAIL + FOLLOWER_SECOND + UNIT
@@ -364,7 +371,7 @@ def fda(source_unit, cascode_bias):
     cx = pair.cgs
     beta_high = NETWORK_C / (2 * NETWORK_C + cx)
     load_conductance = 1 / (2 * NETWORK_R) + 1 / 100e3 + 1 / AVERAGER_R
-    gain1 = pair.gm / (pair.gds + load.gds * cascode.gds / cascode.gm)
+    gain1 = first_stage_gain(pair, load, cascode)
     gain2 = second.gm / (second.gds + source.gds + load_conductance)
     c1 = second.cgs + cascode.cdd + pair.cdd
     cl = PAD_LOAD + PAD_STAGE + NETWORK_C + AVERAGER_C + second.cdd + source.cdd
@@ -388,9 +395,7 @@ def fda(source_unit, cascode_bias):
     print(f"common-mode crossover {cm / 1e6:.1f} MHz, averager {divider:.2f} beyond its corner, "
           f"diode pole {diode_pole / 1e6:.0f} MHz, PM {90 - math.degrees(math.atan(cm / p2)) - math.degrees(math.atan(cm / diode_pole)):.1f} deg")
 
-    pair_vt = AVT_P / math.sqrt(pair.width * pair.length)
-    load_vt = AVT_N / math.sqrt(load.width * load.length) * load.gm / pair.gm
-    offset = math.sqrt(2 * pair_vt ** 2 + 2 * load_vt ** 2)
+    pair_vt, load_vt, offset = input_offset(pair, load)
     print(f"offset sigma: pair {pair_vt * 1e3:.2f} mV and loads {load_vt * 1e3:.2f} mV a device, "
           f"{offset * 1e3:.2f} mV in all, {2 * offset * 1e3:.2f} mV at the outputs with the noise gain of 2")
     # output common mode: the sense pair, and the load current against the diode's, over the sense gm
