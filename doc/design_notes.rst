@@ -1040,6 +1040,13 @@ Pair: the planted fault's first row
    catch: a fault counts only when the row fails on a value. It now aims at
    iq_cm_error_mismatch, whose operating point prints 1495 mV off vocm in every sample.
 
+Pair: the fault's patch left behind by the cell
+   The first whole ``signoff run signoff/runab_iq.toml`` after the CMFB amplifier went from two
+   to four units a side ended in SIGNOFF FAIL on the faults check: the patch of
+   ``cmfb_inputs_exchanged`` still named the two-unit lines and no longer applied. The patch
+   was written again from the four-unit cell, exchanging the inputs of all eight units, and
+   the next run caught the fault.
+
 How the FDA's gain row is read
    The row iq_fda_dc_gain asks for the open-loop gain of the FDA with its network and pads.
    The loop bench breaks the differential loop at both outputs, so its DC loop gain is that
