@@ -23,7 +23,7 @@ Xdut iref pbias pd pdb vdd_bias vss runab_bias
 * pbias carries the gates of m6 and m7
 Vin source 0 0.9
 Rsource source inp 2k
-Xamp inp out out pbias pd vdd_amp vss runab_opamp
+Xamp inp out out pbias pd pdb vdd_amp vss runab_opamp
 XCout out vss cparasitic c=60f
 
 .control

@@ -12,7 +12,7 @@ Vpdb pdb 0 {vdd}
 
 * op amp and bias
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xamp inp fb_in fb_drv pbias pd vdd vss runab_opamp
+Xamp inp fb_in fb_drv pbias pd pdb vdd vss runab_opamp
 
 * input from a 2 kOhm source
 .param level=0.9

@@ -12,7 +12,7 @@ Vpdb pdb 0 {vdd}
 
 * follower
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xamp inp out out pbias pd vdd vss runab_opamp
+Xamp inp out out pbias pd pdb vdd vss runab_opamp
 
 * input from a 2 kOhm source
 Vin source 0 0.9

@@ -4,6 +4,7 @@ runab_opamp alone: unity-gain follower on the pad resistor and load, two-run inj
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vpdb pdb 0 {vdd}
 
 * bias: a kit diode of the pbias unit fed with 20 uA, as runab_bias does
 Ibias pbias 0 20u
@@ -11,7 +12,7 @@ XMP pbias pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
 XCbias pbias vss cparasitic c=20f
 
 * op amp, input from a 2 kOhm source
-Xamp inp fb_in fb_drv pbias pd vdd vss runab_opamp
+Xamp inp fb_in fb_drv pbias pd pdb vdd vss runab_opamp
 Vin source 0 0.9
 Rsource source inp 2k
 

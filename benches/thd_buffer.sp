@@ -11,7 +11,7 @@ Vpdb pdb 0 {vdd}
 
 * bias, follower and pad stage
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xamp inp out out pbias pd vdd vss runab_opamp
+Xamp inp out out pbias pd pdb vdd vss runab_opamp
 Xpad out pad vdd vss runab_pad
 * wiring of the macro outside the op amp, bias and pad stage, from its flat extraction
 * (signoff run signoff/runab_port.toml, pex, read by make wiring)

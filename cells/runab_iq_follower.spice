@@ -1,4 +1,4 @@
-.subckt runab_iq_follower inp inn out pbias pd vdd vss
+.subckt runab_iq_follower inp inn out pbias pd pdb vdd vss
 
 * input pair, bulk on vdd
 * four 46.75/0.8 um units a side at 60 uA: gm/ID about 12, and 150 um2 a side holds the pair's
@@ -60,6 +60,8 @@ XM6_5 out pbias6 vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
 XM6_6 out pbias6 vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
 * keeps the output's swing, coupled through m6's cgd, off the shared pbias line
 XRG6 pbias pbias6 vss rhigh w=0.5u l=7u
+* cuts m6 on power-down ahead of rg6, as in the port core
+XMPU6 pbias6 pdb vdd vdd sg13_hv_pmos w=10u l=0.4u
 
 * tail source
 * 6 units for 120 uA

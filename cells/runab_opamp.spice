@@ -1,4 +1,4 @@
-.subckt runab_opamp inp inn out pbias pd vdd vss
+.subckt runab_opamp inp inn out pbias pd pdb vdd vss
 
 * input pair, bulk on vdd
 * two 46.75/0.8 um units a side at 120 uA: gm/ID about 9, so the pair stays linear with the
@@ -94,6 +94,9 @@ XM6_30 out pbias6 vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
 * pbias, which feeds the tail and the cascode bias (HD2 at 5 MHz from -62 to -68 dBc at ss_hot);
 * on enable it lets m6 turn on some 70 ns after m7, once the first stage holds m5
 XRG6 pbias pbias6 vss rhigh w=0.5u l=7u
+* cuts m6 on power-down past rg6, whose gates would otherwise follow pbias for some 100 ns while
+* m6 drives out and the pad toward vdd
+XMPU6 pbias6 pdb vdd vdd sg13_hv_pmos w=10u l=0.4u
 
 * tail source
 * 12 units for 240 uA, 2 um long holds the tail within 0.5 % over 1 Vpp
@@ -116,8 +119,9 @@ XM7_12 tail pbias vdd vdd sg13_hv_pmos w=28.35u l=2u ng=3
 XCC out xb cap_cmim w=29u l=29u
 
 * power-down
-* minimum size, only holds the m5 gate at vss
-XMPD first pd vss vss sg13_hv_nmos w=1u l=0.45u
+* minimum width: m5 lets go of out a few ns after m6 is cut, which halves the pad's rise on
+* power-down
+XMPD first pd vss vss sg13_hv_nmos w=0.3u l=0.45u
 * holds the input at vss: with every channel open, mux_out would float on leakage alone
 XMPDIN inp pd vss vss sg13_hv_nmos w=0.3u l=0.45u
 * holds the tail at vss: with m7 off and the pair's bulk on vdd it floats on leakage, and the

@@ -420,7 +420,7 @@ def fda(source_unit, cascode_bias):
         "XMD": (load_cell, FDA_LOAD_UNITS), "XMR": (load_cell, FDA_LOAD_UNITS),
         "XMDC": (cascode_cell, FDA_LOAD_UNITS), "XMRC": (cascode_cell, FDA_LOAD_UNITS),
     }
-    return check_cells(expected, ("runab_fda",))
+    return check_cells(expected, ("runab_fda_amp",))
 
 
 NMOS = load("nmos")

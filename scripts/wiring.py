@@ -11,7 +11,7 @@ NETS = {
     "out": [("runab_opamp", "out"), ("runab_opamp", "inn"), ("runab_pad", "core")],
     "pbias": [("runab_bias", "pbias"), ("runab_opamp", "pbias")],
     "pd": [("runab_ctrl", "pd"), ("runab_opamp", "pd"), ("runab_bias", "pd")],
-    "pdb": [("runab_ctrl", "pdb"), ("runab_bias", "pdb")],
+    "pdb": [("runab_ctrl", "pdb"), ("runab_opamp", "pdb"), ("runab_bias", "pdb")],
 }
 NETS.update({f"{kind}{k}": [("runab_ctrl", f"{kind}{k}"), ("runab_mux", f"{kind}{k}")]
              for k in range(4) for kind in ("gn", "gp", "sh")})

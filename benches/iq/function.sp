@@ -36,7 +36,7 @@ Vboard board 0 1.5
 .control
 set num_threads=1
 save v(padp) v(padn)
-tran 2n 14u 0 5n
+tran 2n 14u 0 20n
 
 * settled pads over the last half microsecond of each window
 meas tran p_i14 avg v(padp) from=3.5u to=4u
@@ -140,6 +140,32 @@ let pad_peak = max(pad_top_p, pad_top_n)
 let pad_low = min(pad_bottom_p, pad_bottom_n)
 echo "pad_peak_v = $&pad_peak"
 echo "pad_lowest_v = $&pad_low"
+
+* disables: each pad's highest level against the higher of its level before and the board's 1.5 V,
+* and its lowest against the lower of the two
+meas tran off_top_p14 max v(padp) from=6u to=8u
+meas tran off_top_n14 max v(padn) from=6u to=8u
+meas tran off_top_p16 max v(padp) from=13u to=14u
+meas tran off_top_n16 max v(padn) from=13u to=14u
+meas tran off_bottom_p14 min v(padp) from=6u to=8u
+meas tran off_bottom_n14 min v(padn) from=6u to=8u
+meas tran off_bottom_p16 min v(padp) from=13u to=14u
+meas tran off_bottom_n16 min v(padn) from=13u to=14u
+let rise_p14 = (off_top_p14 - max(p_q14, 1.5)) * 1e3
+let rise_n14 = (off_top_n14 - max(n_q14, 1.5)) * 1e3
+let rise_p16 = (off_top_p16 - max(p_q16, 1.5)) * 1e3
+let rise_n16 = (off_top_n16 - max(n_q16, 1.5)) * 1e3
+let drop_p14 = (min(p_q14, 1.5) - off_bottom_p14) * 1e3
+let drop_n14 = (min(n_q14, 1.5) - off_bottom_n14) * 1e3
+let drop_p16 = (min(p_q16, 1.5) - off_bottom_p16) * 1e3
+let drop_n16 = (min(n_q16, 1.5) - off_bottom_n16) * 1e3
+* excursions beyond those bounds, zero where the pads stay inside them
+let disable_rise = max(0, max(max(rise_p14, rise_n14), max(rise_p16, rise_n16)))
+let disable_drop = max(0, max(max(drop_p14, drop_n14), max(drop_p16, drop_n16)))
+let disable_peak = max(max(off_top_p14, off_top_n14), max(off_top_p16, off_top_n16))
+echo "disable_rise_mv = $&disable_rise"
+echo "disable_drop_mv = $&disable_drop"
+echo "disable_peak_v = $&disable_peak"
 
 * pads for the datasheet's enable plot
 write function.raw v(padp) v(padn)

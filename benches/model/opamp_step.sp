@@ -14,7 +14,7 @@ Vpdb pdb 0 {vdd}
 
 * op amp and bias
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xamp inp out out pbias pd vdd vss runab_opamp
+Xamp inp out out pbias pd pdb vdd vss runab_opamp
 
 * step from a 2 kOhm source
 Vin source 0 pulse(@low@ @high@ @rise@ 1n 1n @width@ 1)

@@ -14,7 +14,7 @@ Vpdb pdb 0 {vdd}
 
 * op amp and bias, inn held at the tone centre
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xamp inp inn out pbias pd vdd vss runab_opamp
+Xamp inp inn out pbias pd pdb vdd vss runab_opamp
 Vcentre inn 0 @centre@
 Vdiff inp inn 0
 
