@@ -42,22 +42,22 @@ Xdut in0 in1 in2 in3 out gn0 gn1 gn2 gn3 gp0 gp1 gp2 gp3 sh0 sh1 sh2 sh3 vdd vss
 
 * follower, pad stage and board load
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xamp out follower follower pbias pd vdd vss runab_opamp
+Xamp out follower follower pbias pd pdb vdd vss runab_opamp
 Xpad follower pad vdd vss runab_pad
 * wiring of the macro outside the mux, from its flat extraction
 * (signoff run signoff/runab_port.toml, pex, read by make wiring)
-XCinp out vss cparasitic c=25.9f
+XCinp out vss cparasitic c=26.0f
 XCout follower vss cparasitic c=155.4f
 XCbias pbias vss cparasitic c=148.4f
 Cload pad 0 7.5p
 Rload pad board 100k
 Vboard board 0 1.5
 
-* 3 us to settle, then eight whole periods
+* 2 us to settle, then four whole periods
 .control
 set num_threads=1
 save v(out)
-tran 1n 11u 0 1n
+tran 2n 6u 0 2n
 write mux_thd.raw v(out)
 .endc
 

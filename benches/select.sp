@@ -50,6 +50,7 @@ end
 compose start values 600n 1100n 1600n 2100n 2600n 3100n 3600n 4100n 4600n 5100n 5600n 6100n 6600n 7100n 7600n 8100n
 compose old values 0 1 0 2 0 3 0 3 1 2 1 2 1 3 2 3
 compose new values 1 0 2 0 3 0 3 1 2 1 2 1 3 2 3 0
+let spacing = 500n
 .include $ROOT/benches/include/gap.control
 
 * source currents in uA

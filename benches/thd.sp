@@ -29,11 +29,11 @@ Cload pad 0 7.5p
 Rload pad mid 100k
 Vmid mid 0 1.5
 
-* 3 us to settle, then eight whole periods
+* 2 us to settle, then four whole periods
 .control
 set num_threads=1
 save v(pad)
-tran 1n 11u 0 1n
+tran 2n 6u 0 2n
 write thd.raw v(pad)
 .endc
 

@@ -48,7 +48,7 @@ SLEW_TOLERANCE = 0.01
 SLEW_ITERATIONS = 6
 
 # 1 MHz tone of the harmonic fit, timed as the thd bench
-TONE = {"frequency": 1e6, "settle": 3e-6, "periods": 8, "step": 1e-9}
+TONE = {"frequency": 1e6, "settle": 2e-6, "periods": 4, "step": 2e-9}
 
 # second tone at the long record's 5 MHz, so that the fit holds where the record is read and HD3
 # stays clear of the null near 2 MHz between its two sources. The follower settles within 0.5 us,

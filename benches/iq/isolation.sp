@@ -33,6 +33,8 @@ Vboard board 0 1.5
 
 .control
 set num_threads=1
+save v(padp) v(padn) v(vdd)
+save v(xdut.gn0) v(xdut.gn1) v(xdut.gn2) v(xdut.gn3) v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.sh0) v(xdut.sh1) v(xdut.sh2) v(xdut.sh3)
 set worst = 1000
 set faults = 0
 set runs = 0

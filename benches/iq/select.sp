@@ -45,6 +45,7 @@ end
 compose start values 600n 1100n 1600n 2100n
 compose old values 0 1 0 1
 compose new values 1 0 1 0
+let spacing = 500n
 .include $ROOT/benches/include/gap.control
 .endc
 
