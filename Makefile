@@ -39,8 +39,9 @@ typical:
 	cat build/typical/spec/table.md build/typical/offset/spec/table.md
 	cat build/typical-iq/spec/table.md build/typical-iq/offset/spec/table.md
 
-# drawn leaves, one script each, then the macro that places and wires them, with its LEF
+# drawn leaves, one script each, then the port's macro that places and wires its five, with its LEF
 LEAVES = $(basename $(notdir $(wildcard layout/runab_*.py)))
+PORT_LEAVES = runab_ctrl runab_mux runab_bias runab_opamp runab_pad
 
 layout: $(LEAVES:%=build/gds/%.gds) build/gds/runab.gds
 
@@ -49,12 +50,12 @@ pictures: $(LEAVES:%=doc/figures/%_layout.png) doc/figures/runab_layout.png
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcell.py
 	$(PYTHON) $<
 
-build/gds/runab.gds: layout/runab.py layout/draw.py layout/pcell.py $(LEAVES:%=build/gds/%.gds)
+build/gds/runab.gds: layout/runab.py layout/draw.py layout/pcell.py $(PORT_LEAVES:%=build/gds/%.gds)
 	$(PYTHON) $<
 
 # wiring capacitance of the nets between the leaves, from the macro extracted flat
 wiring: layout
-	signoff extract signoff/runab.toml runab $(LEAVES)
+	signoff extract signoff/runab.toml runab $(PORT_LEAVES)
 	$(PYTHON) scripts/wiring.py
 
 doc/figures/%_layout.png: build/gds/%.gds layout/plot.py

@@ -199,11 +199,13 @@ def power_down(cells):
         tap(x_bias, y_bias, LEVEL[M2], LEVEL[M4], 0.25)
         horizontal(M2, bias_edge - 0.5, x_bias + 0.25, y_bias, 0.8)
 
-    # op amp pd up from the lowest track
-    x, y = at(OPAMP, 0.5, pin(cells["runab_opamp"], M2, "pd")[1])
-    tap(x, CHANNEL, LEVEL[M4], LEVEL[M5])
-    vertical(M4, x, CHANNEL, y)
-    tap(x, y, LEVEL[M2], LEVEL[M4])
+    # op amp pd and pdb up from their tracks
+    for k, net in enumerate(("pd", "pdb")):
+        track = CHANNEL + PITCH * k
+        x, y = at(OPAMP, 0.5 + k, pin(cells["runab_opamp"], M2, net)[1])
+        tap(x, track, LEVEL[M4], LEVEL[M5])
+        vertical(M4, x, track, y)
+        tap(x, y, LEVEL[M2], LEVEL[M4])
     return bias_edge
 
 
