@@ -1,5 +1,10 @@
 runab_iq loops: each follower on its resistor string, the fda's differential and common-mode loops
 
+.include $ROOT/cells/runab_bias.spice
+.include $ROOT/cells/runab_iq_follower.spice
+.include $ROOT/cells/runab_fda_amp.spice
+.include $ROOT/cells/runab_fda_network.spice
+.include $ROOT/cells/runab_pad.spice
 .include $ROOT/benches/include/reference.spice
 
 * supplies and reference
@@ -20,10 +25,21 @@ Vocm vocm 0 {vocm}
 
 * bias, followers, network, amplifier
 Xbias iref pbias pd pdb vdd vss runab_bias
-Xfollower_a inp_a in_a drv_a pbias pd vdd vss runab_iq_follower
-Xfollower_b inp_b in_b drv_b pbias pd vdd vss runab_iq_follower
+Xfollower_a inp_a in_a drv_a pbias pd pdb vdd vss runab_iq_follower
+Xfollower_b inp_b in_b drv_b pbias pd pdb vdd vss runab_iq_follower
 Xnetwork drv_a drv_b sump sumn outp outn vss runab_fda_network
 Xamp sump sumn drv_p drv_n outp outn vocm pbias pd pdb vdd vss runab_fda_amp
+
+* estimated wire loads between the blocks, as in the pair's top cell
+XCinp_a inp_a vss cparasitic c=30f
+XCinp_b inp_b vss cparasitic c=30f
+XCdrv_a drv_a vss cparasitic c=30f
+XCdrv_b drv_b vss cparasitic c=30f
+XCsump sump vss cparasitic c=20f
+XCsumn sumn vss cparasitic c=20f
+XCoutp outp vss cparasitic c=40f
+XCoutn outn vss cparasitic c=40f
+XCbias pbias vss cparasitic c=40f
 
 * pad stages and board loads
 Xpadp outp padp vdd vss runab_pad
@@ -46,6 +62,8 @@ Iinj_n 0 outn dc 0 ac 0
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(drv_a) v(drv_b) v(in_a) v(in_b) v(drv_p) v(drv_n) v(sump) v(sumn)
+save vdd#branch vinj_a#branch vinj_b#branch vinj_p#branch vinj_n#branch
 
 op
 let out_cm = (v(outp) + v(outn)) / 2

@@ -28,6 +28,8 @@ Vboard board 0 1.5
 
 .control
 set num_threads=1
+save v(padp) v(padn) v(vocm) v(ip) v(in) v(xdut.follower_p) v(xdut.follower_n) v(xdut.sump) v(xdut.sumn)
+save vdd#branch
 op
 
 let offset = (v(padp) - v(padn)) * 1e3
@@ -40,7 +42,7 @@ echo "cm_error_mv = $&cm_error"
 * shares: each follower's own offset, and the fda's between its summing nodes
 let follower_a = (v(xdut.follower_p) - v(ip)) * 1e3
 let follower_b = (v(xdut.follower_n) - v(in)) * 1e3
-let fda_input = (v(xdut.xfda.sump) - v(xdut.xfda.sumn)) * 1e3
+let fda_input = (v(xdut.sump) - v(xdut.sumn)) * 1e3
 echo "follower_a_mv = $&follower_a"
 echo "follower_b_mv = $&follower_b"
 echo "fda_input_mv = $&fda_input"
