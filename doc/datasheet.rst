@@ -757,8 +757,8 @@ values, in place of the estimates of the schematic.
      - 16.3
      - 20
    * - pd, pdb
-     - 65.0, 91.9
-     - 19.9, 23.7
+     - 67.2, 103.5
+     - 21.0, 26.1
      - none
    * - gn0 to gn3
      - 40.4 to 79.2
@@ -878,18 +878,19 @@ runab_pad stages drive the pads. The four leaves are those of runab, unchanged.
 
 .. code-block:: text
 
-    ip, qp --> runab_mux (p) --> mux_p --> runab_iq_follower --> follower_p --+
-                                                                               runab_fda --> outp --> runab_pad --> padp
-    in, qn --> runab_mux (n) --> mux_n --> runab_iq_follower --> follower_n --+   ^ vocm    outn --> runab_pad --> padn
+    ip, qp --> runab_mux (p) --> mux_p --> runab_iq_follower --> follower_p --+  runab_fda_network
+                                                                               runab_fda_amp --> outp --> runab_pad --> padp
+    in, qn --> runab_mux (n) --> mux_n --> runab_iq_follower --> follower_n --+   ^ vocm        outn --> runab_pad --> padn
     sel, en --> runab_ctrl (sel1 = vss) --> both muxes, pd, pdb
     iref --> runab_bias --> pbias (followers and FDA)
 
-The new blocks are ``cells/runab_iq_follower.spice`` and ``cells/runab_fda.spice`` (the
-amplifier ``runab_fda_amp`` with its CMFB, the resistor network ``runab_fda_network`` and the
-two joined as ``runab_fda``), and the top cell is ``cells/runab_iq.spice``. They are not drawn
-yet: every figure of this section comes from the new blocks on their schematics (kit models, no
-wiring) with the four reused leaves extracted from their layouts. ``signoff/pending`` carries
-the drawing as an open item.
+The new blocks are ``cells/runab_iq_follower.spice``, ``cells/runab_fda_amp.spice`` (the
+FDA's amplifier with its CMFB) and ``cells/runab_fda_network.spice`` (its resistor network),
+and the top cell ``cells/runab_iq.spice`` joins them with the four reused leaves. Each new
+block is drawn as a leaf of its own and signed off alone (Layout of the pair, below). Every
+figure of this section comes from the seven leaves extracted one by one, joined by the top
+cell's estimated wire loads (source: extracted leaves, estimated wiring). The pair is not yet
+drawn as one macro, and ``signoff/pending`` carries the macro as an open item.
 
 Pins
 ~~~~
@@ -956,13 +957,15 @@ the cells carry the sizes it prints. Each device's reason stands beside it in it
    * - follower, each
      - pair M1, M2 4 x 46.75/0.8 um (ng 5) a side, bulk on vdd; mirror M3, M4 4 x 10.75/2 um
        (ng 2) with cascodes 4 x 10.75/0.5 um; M5 8 x 21.6/0.5 um (ng 3); M6 and M7 6 pbias
-       units each (28.35/2 um, ng 3), M6 behind a rhigh gate resistor; Cc 1.5 pF (cap_cmim
-       31.6 x 31.6 um) from out into the cascode's source
+       units each (28.35/2 um, ng 3), M6's gates behind a rhigh gate resistor and pulled to
+       vdd on power-down by a 10/0.4 um PMOS; Cc 1.5 pF (cap_cmim 31.6 x 31.6 um) from out into
+       the cascode's source
      - 260 uA (13 pbias units)
    * - FDA
      - pair 4 x 46.75/0.8 um a side, bulk on the tail; loads 4 x 10/2 um a side under the
-       CMFB's control, cascoded; M5P, M5N 8 x 21.6/0.5 um; M6P, M6N 15 pbias units each; tail
-       8 units; Cc 2 pF (36.5 x 36.5 um) from each output into its cascode's source
+       CMFB's control, cascoded; M5P, M5N 8 x 21.6/0.5 um; M6P, M6N 15 pbias units each,
+       their gates behind one rhigh resistor and pulled to vdd on power-down by a 10/0.4 um
+       PMOS; tail 8 units; Cc 2 pF (36.5 x 36.5 um) from each output into its cascode's source
      - 940 uA with the CMFB (47 pbias units)
    * - CMFB
      - averager of rppd, 200 kOhm a side (w 1 um, l 770 um), with a transmission gate in series

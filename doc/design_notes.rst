@@ -1011,10 +1011,13 @@ The follower's simulated gain and crossover lie 4 dB and 10 MHz under its hand f
 its phase margin 12 deg under; the causes are not separated, and each figure stays well inside
 its row.
 
-The follower has no pdb port, although the plan's table of ports lists one: its power-down
-clamps are NMOS on pd alone, as in runab_opamp, and nothing in it needs the inverse. The FDA's
-resistor network sits in the FDA's file, as ``runab_fda_network``, which the loop bench opens
-from the amplifier.
+The follower first had no pdb port, its power-down clamps being NMOS on pd alone, as in
+runab_opamp; it took one when power-down came to pull M6's gates to vdd (Power-down of the
+output sources, below). The FDA's amplifier and its resistor network are files of their own,
+``runab_fda_amp`` and ``runab_fda_network``, which the loop bench opens between them and the
+pair's top cell instantiates directly. A configuration that lists a parent hides its
+children's layouts, so behind a wrapper every deck of the pair would have kept the FDA's
+schematic once the two were drawn (design review B5).
 
 Pair: pad current while disabled, from floating compensation plates
    The first disabled bench gave 83 nA of pad current at its worst, against 100 nA. The
@@ -1063,10 +1066,154 @@ Break-before-make on two muxes
    19.4 ns with one mux in the port.
 
 Enable time of the pair
-   The pads settle within 1 mV 0.91 to 1.14 us after enable, about twice the plan's 0.5 us
-   (design review Q9). Which node sets it (pbias, the compensation capacitors or the CMFB
-   loop coming out of power-down) is not separated yet. No row bounds the enable time, and the
-   function bench gives each window 3 us.
+   The pads settle within 1 mV 0.91 to 1.14 us after enable on the first cut, about twice the
+   plan's 0.5 us (design review Q9 and R19). One run of the function deck at ss_hot with the
+   leaves extracted and more nodes saved (a copy of its run folder, outside CI) took the pads
+   1.07 us: the followers settle within 1 mV at 0.53 us and padp - padn at 0.56 us, and what
+   is left is the pads' common mode, 4.3 mV low at 0.6 us and decaying with about 0.28 us.
+   pbias, charging the 73 pbias units from 20 uA, is still 39 mV off at 0.6 us and within 1 mV
+   only at 1.35 us, decaying with about 0.2 us. A second run of the same copy with pbias forced
+   to its final value at enable, a diagnostic only, settled the followers at 0.26 us and the
+   difference at 0.33 us, but the pads still at 0.90 us. So pbias's charge costs about 0.16 us
+   of the enable, and the rest is the common-mode loop's start: while disabled the CMFB
+   amplifier's input cm is held at vss, and on enable the 200 kOhm averaging resistors charge
+   it and the sense pair's gates behind the 0.5 pF bypass capacitors, which leaves a tail in
+   the pads' common mode. Holding cm at vocm instead of vss while disabled would shorten it; it
+   was not done, because no row bounds the enable time and the function bench's 3 us windows
+   hold it with room.
+
+Power-down of the output sources
+-------------------------------
+
+On disable the port's pad was driven almost to the supply before it went high-Z (design
+review R21). The function deck with a disable from in3 (1.5 V) and one from in0 (0.3 V),
+run on the flat macro before the fix (a worktree of the last commit without it, outside CI),
+took the pad to 2.82 V at tt, 2.93 V at ss_cold, 2.98 V at ss_hot and 2.51 V at ff_cold from
+1.5 V, and from 0.3 V to 1.70, 1.81, 2.06 and 1.44 V. pd grounds M5's gate at once, while
+M6's 30 units follow pbias through Rg6 for about 140 ns and drive out and the pad upward. The
+pair's pads rose in the same way (R20), to 2.61 V at ss_hot.
+
+Power-down now pulls pbias6, the gates' side of Rg6, to vdd with a PMOS of its own on pdb
+(XMPU6) in the op amp core, in each follower and in the FDA, where one serves both sides. The
+port's function deck on the op amp's schematic at ss_hot sized it, disabling from 1.5 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XMPU6, XMPD
+     - Pad's highest level after the disable
+   * - 4 um, 1 um
+     - 1.624 V (124 mV above 1.5 V)
+   * - 10 um, 1 um
+     - 1.578 V (78 mV)
+   * - 20 um, 1 um
+     - 1.560 V (60 mV)
+   * - 10 um, 0.3 um
+     - 1.547 V (47 mV), 43 mV at ff_cold; the pad dips 11 mV below 1.5 V
+
+The decoder's pd and pdb switch within 2 ns of each other, and XMPD (1 um) took M5's gate from
+0.76 to 0.39 V in 4 ns, so M5 let go of out before M6 was off, however wide the pull-up. At
+the minimum width, 0.3 um, XMPD keeps M5 on for a few more nanoseconds, which halves the rise
+for a dip of 11 mV; the core has XMPU6 at 10/0.4 um and XMPD at 0.3 um. In the follower and
+the FDA the pull-up's size and XMPD's hardly matter (2.5 to 6.6 mV of rise over eight
+combinations at ss_hot), so they keep XMPD at 1 um with XMPU6 at 10 um. Both pads of the pair
+then fall by 130 to 165 mV below the lower of their level and 1.5 V within 20 ns of the
+disable, whatever those sizes (126 to 146 mV at ss_hot over the same combinations): both
+followers' outputs drop by up to 0.43 V as their bias collapses, and couple into the outputs
+through Cin and Cf. No row bounds the dip, and the datasheet states it.
+
+The function benches print the pads' highest and lowest level after each disable, and the
+project rows disable_rise (``signoff/runab.toml``, on the flat macro) and iq_disable_rise
+(``signoff/runab_iq.toml``) hold the highest at most 0.1 V above the higher of the level before
+and the board's 1.5 V at every corner. Each figure is floored at zero, because a pad that
+stays inside that bound has no excursion beyond it. The datasheet gives the figures of
+``.ci/run``.
+
+Layout of the pair's leaves
+---------------------------
+
+The follower, the FDA's amplifier and its network are drawn by ``layout/runab_iq_follower.py``,
+``layout/runab_fda_amp.py`` and ``layout/runab_fda_network.py``. The follower has the op amp
+core's topology, so the core's drawing became one routine of ``layout/draw.py``,
+``two_stage``, which both scripts call with their sizes; redrawn through it the op amp core's
+GDS is equal to the one drawn before, layer by layer. Each leaf has a configuration of kind
+analog on its locked row of the pair's loop bench, which lists the leaf alone with its layout.
+The loop bench includes the other blocks' schematics itself, so there they stay schematics,
+while ``signoff/runab_iq.toml``, which lists every leaf, drops those includes and extracts all
+of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 12 12
+
+   * - Block
+     - Arrangement
+     - Size (um)
+     - Wiring (fF)
+   * - runab_iq_follower
+     - the core's arrangement: the pair D A B B A D over D B A A B D, the mirror (2 um) over
+       its cascodes in one column a unit, D A B B A A B B A D; M5 one row of 24 fingers, M6
+       two rows of 9 fingers on one gate bar, M7 18 fingers of 9.45 um; the four power-down
+       switches in one row, Cc 31.6 um with its top plate on out
+     - 127.1 x 66.0
+     - 473
+   * - runab_fda_amp
+     - the p side west and the n side east, mirrored about the axis. The input pair in one
+       row in the tail's own well, D B A A B A B B A D; the loads and the CMFB diode units in
+       one row of 10/2 um units, D p n c r n p r c c r n p r c p n D, every group's centroid on
+       the axis, with each cascode in its load's column; the CMFB pair in its own well,
+       D S R R S S R R S D; M5 and M6 at the outer ends, Cc at the top corners, the averaging
+       resistors (8 stripes, 7 bends) one above the other between their series gates
+     - 175.2 x 125.4
+     - 1419
+   * - runab_fda_network
+     - ten rppd strips of 2 x 77 um in one row at a 3 um pitch, D Rin_p Rf_p Rf_n Rin_n Rin_n
+       Rf_n Rf_p Rin_p D, each resistor two strips in series, inside a ptap1 ring; the tracks
+       below in the order inp, sump, outn, a vss shield, outp, sumn, inn; the four capacitors
+       in a 2 x 2 group, Cin_p and Cf_p on one diagonal (sump), Cin_n and Cf_n on the other
+     - 101.7 x 100.7
+     - 314
+
+Follower: the last contact of the longer mirror
+   The core's routine ended the mirror's Metal1 gate bar at the cascode's last gate; with the
+   follower's 2 um mirror the mirror's own last contact was left uncovered (Cnt.h, M1.c,
+   M1.c1). The bar now ends at the mirror's last gate.
+
+Follower: the upper pair row out of reach of an ntap
+   With six columns in the upper pair row and M7 18.9 um tall, the row lay more than 20 um
+   from every ntap (LU.a). M7 is drawn in 18 fingers of 9.45 um, which brings the top rail
+   9.2 um down; the west tie was then placed so that its length is a whole number of contact
+   pitches, because its PCell had centred its contacts 0.085 um from its ends (Cnt.b).
+
+Op amp: the pull-up's drain tab
+   XMPU6's drain tab was 0.3 um either side of its two rows of vias, with no enclosure left
+   (M2.c); it is 0.35 um now.
+
+FDA amplifier: Metal2 around two rows of vias
+   The drain and compensation-plate buses were 0.6 um wide under two rows of Via1 at
+   +/-0.205 um (M2.c, 96 markers); they are 0.7 um. The 0.5 um cm line took single cuts
+   instead of two rows (M2.c1).
+
+FDA amplifier: the ties beside M6
+   The vertical ntap ties beside M6 stopped 1.16 um below the upper well strip as the DRC deck
+   sees it (NBL.b, 4 markers). The ties now run up into the strip and the side wells overlap it.
+
+FDA amplifier: the bent averaging resistors
+   The rppd PCell stopped with an error in its pSD notch fill when the stripes of a bent
+   resistor stood 0.4 um apart (the fill runs for spaces between 0.36 and 0.67 um); they stand
+   0.7 um apart. The stripe length is chosen so that the length the model simulates, which
+   counts each bend as 2/kappa times the width plus the space between the stripes, is the
+   schematic's 770 um; LVS reads the centre line, 776.4 um, 0.83 % over and inside its 1 %.
+
+Network: contacts at the tie ring's corners
+   Grown to 100.6 um for the shield track, the network's ptap1 ring failed Cnt.b at its four
+   corners, as the macro's ring once did; it takes the same 0.5 um gap between its bars.
+
+Network: coupling between the two sides
+   The first order of the tracks ran sumn beside outn and outp beside outn over about 65 um,
+   3.7 and 6.6 fF of coupling that no row caught but that set the two sides apart. Each summing
+   track now runs between its own two feeding nets, with a vss shield between the sides
+   (0.7 and 1.8 fF).
 
 CI time
 -------
@@ -1119,6 +1266,64 @@ threefold. The pair's planted fault took 44 s alone and 84 s in CI: its one row,
 iq_cm_error_mismatch, runs 30 operating points. No transient runs under mismatch for the pair
 (design review Q11).
 
+Before the pair's leaves were drawn, the longest benches were made shorter, each checked
+against its old form on the same netlists (the extracted port and leaves of the commit before,
+in a worktree outside CI) at the corner where its row is tightest. Both IPs settle within
+about 1.2 us, and a record of four whole periods after 2 us gives the same harmonics as eight
+after 3 us on the same run (to 0.001 dB on the port's records), so the thd benches now stop at
+6 us, with a 2 ns step in place of 1 ns. In the function benches the windows were already
+longer than the settling, but their cost lies in the edges, so the larger maximum step in the
+settled stretches (20 ns for 5 ns) gave more than the shorter windows. CPU seconds are those
+of the runs named, one process a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 26 20
+
+   * - Bench and change
+     - Figure, old and new
+     - Corner
+     - CPU seconds, old and new
+   * - thd: 2 us, four periods, 2 ns step (was 3 us, eight periods, 1 ns)
+     - -79.873 and -79.866 dBc (centre 1.0 V); -83.358 and -83.343 dBc (0.9 V)
+     - ss_hot
+     - 227 and 84, three runs
+   * - iq_thd: the same
+     - -84.092 and -84.112 dBc (centre 1.0 V); -89.038 and -89.075 dBc (0.8 V)
+     - ss_hot, leaves on their schematics
+     - 321 and 124, three runs
+   * - mux_thd: the same
+     - -81.372 and -81.371 dBc
+     - ss_hot
+     - 44 and 14, two runs
+   * - function: 1.5 us windows, 20 ns maximum step (was 2.5 us and 5 ns), with the disables
+       added
+     - 0.955 and 0.960 mV (0.5 %); worst of the first nine mismatch samples 5.000 and 5.003 mV
+     - ss_cold; tt samples
+     - 537 and 367, nine samples
+   * - iq_function: 20 ns maximum step (was 5 ns)
+     - 1.4317 and 1.4317 mV
+     - ss_hot
+     - 270 and 226, four corners
+   * - ctrl_gap: a change every 250 ns (was 500 ns)
+     - 19.0 and 19.0 ns (the series gap alone 19.75 and 20.0 ns, on the 0.25 ns step)
+     - ff_cold
+     - 550 and 350, four corners
+   * - isolation: one operating point a selection and one AC run for each off channel (was an
+       operating point for each)
+     - 96.882 and 96.882 dB
+     - ss_hot
+     - 131 and 92
+   * - model: the transistors' 1 MHz tone timed as the thd bench
+     - SFDR 73.207 and 73.207 dB (ss_hot), 74.952 and 74.952 dB (ff_cold); UGF error unchanged
+     - ss_hot, ff_cold
+     - 385 and 329, two corners
+
+The isolation, offset and loop benches of the pair and the port's isolation bench now save
+only the nodes that their figures read, as the transient benches did. The pair's thd split
+(the tone after the muxes and the followers) moved to a datasheet bench,
+``datasheet/runab_iq_datasheet.toml``, so the CI bench saves the two pads alone.
+
 Planted faults
 --------------
 
@@ -1142,7 +1347,9 @@ the project.
    * - ``layout_pair_cross.patch``
      - in the lower row of the input pair the gate lines are swapped, so two units of M1 and
        two of M2 trade gates (one of each in the cascode-compensated core, whose pair has two
-       units a side)
+       units a side). The routine that draws the pair is now ``two_stage`` in
+       ``layout/draw.py``, which the follower shares, so the patch crosses the follower's lower
+       row too
      - caught by LVS (``signoff run signoff/runab_opamp.toml``)
    * - ``compensation_cap_narrow.patch``
      - Cc drawn 8 um wide instead of its full width, in the schematic and the layout (36 um on
@@ -1168,6 +1375,11 @@ the project.
        reference side and vocm the sense side
      - caught by the row iq_cm_error_mismatch: 1495 mV off vocm in every one of the 30
        samples (``signoff run signoff/runab_iq.toml``)
+   * - ``layout_network_rin_crossed.patch``
+     - in the drawn network the second strip of Rin_p drops to the sumn track instead of sump,
+       so the p side's input resistor ends on the other side's summing node
+     - caught by LVS, "port sump lacks 1 rppd end" (``signoff run
+       signoff/runab_fda_network.toml``)
    * - ``busy_input_repeated.patch``
      - the busy gate of channel 0 takes gp2 twice and drops gp3
      - missed. The select bench stays within every bound at tt, ss_cold, ss_hot and ff_cold

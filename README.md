@@ -76,8 +76,8 @@ The leaves' pictures are in `doc/figures/`, and the datasheet's Layout section g
 runab_iq observes either differential baseband pair, I (ip, in) or Q (qp, qn), on two pads, padp and padn, with their common mode set to a board reference, vocm (1.5 V within 0.1 V), so that a differential probe or ADC sees the baseband as it is. Two runab_mux pick the pair, one a side (channel 0 I, channel 1 Q, channels 2 and 3 tied to vss and held open). Two input followers, the runab_opamp topology resized for their load, keep the observed nodes unloaded and drive a fully differential amplifier (FDA) with Rin = Rf = 20 kOhm of rppd and 1 pF across each resistor, so that padp - padn follows the selected difference with a gain of one. A common-mode feedback loop senses the outputs through 200 kOhm averaging resistors, whose series switches open while disabled, into an amplifier whose inputs sit at vocm, and sets the pads' common mode to vocm. One runab_ctrl with sel1 tied to vss drives both muxes, one runab_bias biases the followers and the FDA, and two runab_pad stages drive the pads; these four leaves are runab's, unchanged. The new blocks are `cells/runab_iq_follower.spice` and `cells/runab_fda.spice`, joined in `cells/runab_iq.spice`. They are a first cut of transistors, not drawn yet, so every figure below simulates them on their schematics (kit models, no wiring) with the reused leaves extracted from their layouts.
 
 ```
- ip, qp --> runab_mux (p) -- mux_p --> runab_iq_follower -- follower_p --+
-                                                                          runab_fda -- outp --> runab_pad --> padp
+ ip, qp --> runab_mux (p) -- mux_p --> runab_iq_follower -- follower_p --+  runab_fda_network
+                                                                          runab_fda_amp -- outp --> runab_pad --> padp
  in, qn --> runab_mux (n) -- mux_n --> runab_iq_follower -- follower_n --+  Rin = Rf     outn --> runab_pad --> padn
                                                                             CMFB to vocm      (each pad: 7.5 pF || 100 kOhm to 1.5 V)
  sel en --> runab_ctrl (sel1 = vss) --> both muxes' drives, pd, pdb
