@@ -97,6 +97,7 @@ datasheet: build layout
 	signoff sim datasheet/runab_datasheet.toml thd_buffer_5meg --corner $(ALL_CORNERS) --at frequency=5meg -j $(CORES) --out $(DATASHEET)/buffer-5meg
 	signoff sim signoff/runab.toml model --corner tt,ss_hot -j $(CORES) --out $(DATASHEET)/model
 	signoff sim signoff/runab_iq.toml iq_loop iq_function --corner $(ALL_CORNERS) --samples 0 -j $(CORES) --out $(DATASHEET)/iq
+	signoff sim datasheet/runab_iq_datasheet.toml iq_thd_split --corner $(ALL_CORNERS) -j $(CORES) --out $(DATASHEET)/iq-split
 	PYTHONPATH=. $(PYTHON) datasheet/plots.py --corners $(DATASHEET)/corners/spec --model $(DATASHEET)/model/spec/model/ss_hot --iq $(DATASHEET)/iq/spec
 
 # budget check at the extremes, recorded in doc/design_notes.rst

@@ -27,10 +27,16 @@ Xdut in0 in1 in2 in3 sel1 sel0 en iref pad vdd vss runab
 * pad held at 0 V, then at the supply
 Vpad pad 0 pwl(0 0 10u 0 10.1u {vdd})
 
+* the disabled circuit's floating nodes take the state that gmin stepping leaves them in; source
+* stepping, where the configuration starts every other bench, leaves them elsewhere (0.0246
+* against 0.0175 uA of the pair's disabled current at ff_cold), so this deck keeps gmin stepping
+.option gminsteps=1
+
 .control
 set num_threads=1
 save i(Vdd) i(Vpad) iref
-tran 10n 20u
+* the circuit is static but for the pad's one ramp at 10 us, so steps may reach 100 ns
+tran 10n 20u 0 100n
 meas tran idd_low avg i(Vdd) from=8u to=10u
 meas tran idd_high avg i(Vdd) from=18u to=20u
 meas tran pad_low avg i(Vpad) from=8u to=10u

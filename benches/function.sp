@@ -35,7 +35,9 @@ Vmid mid 0 1.5
 .control
 set num_threads=1
 save v(pad)
-tran 2n 9.3u 0 20n
+* a 15 ns maximum step: at 20 ns one of the 30 mismatch samples stopped on a step too small
+* while the pad slewed after the re-enable
+tran 2n 9.3u 0 15n
 
 * settled error over the last half microsecond of each window
 meas tran pad0 avg v(pad) from=1.2u to=1.7u

@@ -44,10 +44,16 @@ Cload_n padp_n 0 7.5p
 Rload_n padp_n board 100k
 Vboard board 0 1.5
 
+* the disabled circuit's floating nodes take the state that gmin stepping leaves them in; source
+* stepping, where the configuration starts every other bench, leaves them elsewhere (0.0246
+* against 0.0175 uA of the pair's disabled current at ff_cold), so this deck keeps gmin stepping
+.option gminsteps=1
+
 .control
 set num_threads=1
 save i(Vdd_p) i(Vdd_n) i(Vhold_p) i(Vhold_n)
-tran 10n 20u
+* the circuit is static but for the pad's one ramp at 10 us, so steps may reach 100 ns
+tran 10n 20u 0 100n
 meas tran idd_p_low avg i(Vdd_p) from=8u to=10u
 meas tran idd_p_high avg i(Vdd_p) from=18u to=20u
 meas tran idd_n_low avg i(Vdd_n) from=8u to=10u
