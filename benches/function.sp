@@ -18,6 +18,10 @@ R1 src1 in1 2k
 R2 src2 in2 2k
 R3 src3 in3 2k
 
+* disables = 0 stops after the four channel windows, where the mismatch row reads its figure
+.param disables=1
+.csparam disables={disables}
+
 * disabled, enabled on in0, then in1, in2, in3, disabled from 1.5 V; enabled again on in0 and
 * disabled from 0.3 V
 Ven en 0 pwl(0 0 0.2u 0 0.203u {vdd} 6.2u {vdd} 6.203u 0 7u 0 7.003u {vdd} 8.5u {vdd} 8.503u 0)
@@ -37,14 +41,17 @@ set num_threads=1
 save v(pad)
 * a 15 ns maximum step: at 20 ns one of the 30 mismatch samples stopped on a step too small
 * while the pad slewed after the re-enable
-tran 2n 9.3u 0 15n
+if disables > 0
+  tran 2n 9.3u 0 15n
+else
+  tran 2n 6.2u 0 15n
+end
 
 * settled error over the last half microsecond of each window
 meas tran pad0 avg v(pad) from=1.2u to=1.7u
 meas tran pad1 avg v(pad) from=2.7u to=3.2u
 meas tran pad2 avg v(pad) from=4.2u to=4.7u
 meas tran pad3 avg v(pad) from=5.7u to=6.2u
-meas tran pad0_again avg v(pad) from=8u to=8.5u
 let error0 = abs(pad0 - 0.3) * 1e3
 let error1 = abs(pad1 - 0.7) * 1e3
 let error2 = abs(pad2 - 1.1) * 1e3
@@ -91,21 +98,24 @@ echo "select_settle_ns = $&select_ns"
 
 * disables from 1.5 V and from 0.3 V: highest pad against the higher of its level before and
 * the board's 1.5 V, and lowest pad against the lower of the two
-meas tran off_top_high max v(pad) from=6.2u to=7u
-meas tran off_bottom_high min v(pad) from=6.2u to=7u
-meas tran off_top_low max v(pad) from=8.5u to=9.3u
-meas tran off_bottom_low min v(pad) from=8.5u to=9.3u
-let rise_high = (off_top_high - max(pad3, 1.5)) * 1e3
-let rise_low = (off_top_low - max(pad0_again, 1.5)) * 1e3
-let drop_high = (min(pad3, 1.5) - off_bottom_high) * 1e3
-let drop_low = (min(pad0_again, 1.5) - off_bottom_low) * 1e3
-* excursions beyond those bounds, zero where the pad stays inside them
-let disable_rise = max(0, max(rise_high, rise_low))
-let disable_drop = max(0, max(drop_high, drop_low))
-echo "disable_rise_mv = $&disable_rise"
-echo "disable_drop_mv = $&disable_drop"
-echo "disable_peak_v = $&off_top_high"
-echo "disable_low_peak_v = $&off_top_low"
+if disables > 0
+  meas tran pad0_again avg v(pad) from=8u to=8.5u
+  meas tran off_top_high max v(pad) from=6.2u to=7u
+  meas tran off_bottom_high min v(pad) from=6.2u to=7u
+  meas tran off_top_low max v(pad) from=8.5u to=9.3u
+  meas tran off_bottom_low min v(pad) from=8.5u to=9.3u
+  let rise_high = (off_top_high - max(pad3, 1.5)) * 1e3
+  let rise_low = (off_top_low - max(pad0_again, 1.5)) * 1e3
+  let drop_high = (min(pad3, 1.5) - off_bottom_high) * 1e3
+  let drop_low = (min(pad0_again, 1.5) - off_bottom_low) * 1e3
+  * excursions beyond those bounds, zero where the pad stays inside them
+  let disable_rise = max(0, max(rise_high, rise_low))
+  let disable_drop = max(0, max(drop_high, drop_low))
+  echo "disable_rise_mv = $&disable_rise"
+  echo "disable_drop_mv = $&disable_drop"
+  echo "disable_peak_v = $&off_top_high"
+  echo "disable_low_peak_v = $&off_top_low"
+end
 .endc
 
 .end

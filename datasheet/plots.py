@@ -12,6 +12,7 @@ import numpy as np
 
 from runab import MeasurementError, loopgain, rawfile
 from runab.measure import IQ_LOOP_VECTORS, LOOP_VECTORS, read_loop
+from runab.model import RECORD, TONE, UPPER_TONE
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
@@ -105,17 +106,20 @@ def spectrum_plot(model_run):
             raise MeasurementError(f"{path}: no array {name}")
     corner = json.loads((model_run / "model.json").read_text())["corner"]
 
-    # harmonic k of the 1 MHz tone sits in bin 8k, of the 5 MHz tone in bin 16k, of the record in bin 64k
+    # harmonic k of each tone sits in bin k times its number of periods
     figure, (low_axis, high_axis) = plt.subplots(2, 1, figsize=(6, 5.4))
     harmonic_bars(low_axis, [(data["tone_opamp_dbc"], "#303030", "transistors, extracted core"),
-                             (data["tone_model_dbc"], "#d03030", "fitted model")], 8,
+                             (data["tone_model_dbc"], "#d03030", "fitted model")], TONE["periods"],
                   f"follower at {corner}, 1 Vpp centred at 0.9 V, 1 MHz")
     low_axis.set_xlabel("harmonic of 1 MHz")
 
     record = data["record_dbc"]
     high_axis.axhline(-66, color="#909090", linewidth=0.8, linestyle="--")
-    harmonic_bars(high_axis, [(data["upper_opamp_dbc"], "#303030", "transistors, 16 periods"),
-                              (np.asarray(record)[::4], "#3060d0", "fitted model, 64-period record")], 16,
+    stride = RECORD["periods"] // UPPER_TONE["periods"]
+    harmonic_bars(high_axis, [(data["upper_opamp_dbc"], "#303030",
+                               f"transistors, {UPPER_TONE['periods']} periods"),
+                              (np.asarray(record)[::stride], "#3060d0",
+                               f"fitted model, {RECORD['periods']}-period record")], UPPER_TONE["periods"],
                   f"follower at {corner}, 5 MHz")
     high_axis.set_xlabel("harmonic of 5 MHz")
     return save(figure, "runab_model_spectrum.png")
@@ -155,7 +159,7 @@ def iq_enable_plot(runs):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("pad (V)")
     axis.set_ylim(0.6, 2.45)
-    axis.set_title("I = +1.2 V, Q = -1.2 V; vocm 1.4 V, then 1.6 V from 7 us; schematic, tt", fontsize=10)
+    axis.set_title("I = +1.2 V, Q = -1.2 V; vocm 1.4 V, then 1.6 V from 7 us; extracted leaves, tt", fontsize=10)
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(True, linewidth=0.3)
     return save(figure, "runab_iq_function.png")

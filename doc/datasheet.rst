@@ -100,7 +100,7 @@ fitted model, whose parameters come from runs of the same extracted leaves at th
      - -60
      - -86.3
      - -86.0
-     - -83.4
+     - -83.3
      - -84.0
    * - THD, centred at 0.8 V (dBc)
      - -60
@@ -134,7 +134,7 @@ fitted model, whose parameters come from runs of the same extracted leaves at th
      - 84.3
    * - follower phase margin on the load (deg)
      - 55
-     - 68.5
+     - 68.6
      - 73.1
      - 72.6
      - 63.7
@@ -155,23 +155,29 @@ fitted model, whose parameters come from runs of the same extracted leaves at th
      - 0.006
      - 0.005
      - 0.005
-     - 0.012
+     - 0.013
    * - pad leakage, disabled, 85 C (nA)
      - 100
      - 19.3
-     - 12.4
-     - 12.4
-     - 27.1
+     - 12.3
+     - 12.3
+     - 27.7
    * - settled pad error, each channel in turn (mV)
      - 10
-     - 0.73
+     - 0.74
      - 0.96
      - 0.86
      - 0.60
+   * - pad's rise past the higher of its level and 1.5 V after a disable (mV, project row)
+     - 100
+     - 15.7
+     - 10.7
+     - 17.6
+     - 13.8
    * - break-before-make gap on a select change (ns)
      - 0
      - 32.0
-     - 39.0
+     - 39.1
      - 49.6
      - 19.4
    * - model unity-gain frequency against the transistors (%)
@@ -182,15 +188,16 @@ fitted model, whose parameters come from runs of the same extracted leaves at th
      - 1.82
    * - model SFDR, 1 Vpp at 5 MHz (dB, stretch)
      - 66
-     - 75.4
+     - 75.3
      - 73.6
      - 73.2
-     - 75.0
+     - 74.9
 
-The input offset sigma over 30 fixed-seed mismatch samples at tt is 1.47 mV against a
+The input offset sigma over 30 fixed-seed mismatch samples at tt is 1.41 mV against a
 limit of 3 mV, and the worst settled pad error over 30 samples of the whole port at tt is
-5.00 mV (sample 8) against 10 mV. Both stretch rows, THD (-70 dBc) and the model's SFDR
-(66 dB), are met at every corner.
+5.68 mV (sample 2) against 10 mV. The op amp core's added pull-up changed the netlist that
+the samples are drawn over, so both differ from the runs before it (1.47 and 5.00 mV). Both
+stretch rows, THD (-70 dBc) and the model's SFDR (66 dB), are met at every corner.
 
 Error budget
 ------------
@@ -210,7 +217,7 @@ about 13 %, so ``make offset-300`` runs the same bench with 300 samples.
      - Sigma (mV)
      - Source
    * - offset row, 30 samples
-     - 1.47
+     - 1.41
      - ``signoff run signoff/runab.toml``, extracted leaves
    * - 300 samples
      - 1.72
@@ -223,13 +230,13 @@ about 13 %, so ``make offset-300`` runs the same bench with 300 samples.
 
 By hand the pair gives 0.52 mV and the mirror 1.19 mV a device, so the mirror, which carries
 120 uA a side in 43 um², sets most of the offset. The mean of the row's 30 samples is
--0.62 mV, the systematic offset plus the mean of the draws. The cascodes hold M3 and M4
+-0.25 mV, the systematic offset plus the mean of the draws. The cascodes hold M3 and M4
 at the same drain voltage, which keeps the systematic part small without tying M5's size to
 M4's.
 
 The settled pad error of the function bench adds the series resistor against the 100 kOhm
 load and the finite loop gain, and stays below 1.0 mV without mismatch at every corner. The
-worst of 30 mismatch samples of the flat macro is 5.00 mV.
+worst of 30 mismatch samples of the flat macro is 5.68 mV.
 
 Distortion
 ~~~~~~~~~~
@@ -437,23 +444,23 @@ the macro was drawn.
      - Select change to 1 mV of the new input (ns)
    * - tt
      - 1.502 (1.502)
-     - 0.242 (0.243)
-     - 277 (275)
+     - 0.243 (0.243)
+     - 278 (275)
      - 87 (86)
    * - ss_cold
      - 1.503 (1.503)
-     - 0.238 (0.239)
-     - 273 (271)
+     - 0.239 (0.239)
+     - 274 (271)
      - 90 (89)
    * - ss_hot
-     - 1.502 (1.502)
-     - 0.261 (0.262)
+     - 1.501 (1.502)
+     - 0.262 (0.262)
      - 323 (321)
      - 116 (115)
    * - ff_cold
      - 1.505 (1.505)
      - 0.230 (0.231)
-     - 245 (243)
+     - 246 (243)
      - 63 (63)
 
 The figure in brackets is that of the leaves extracted one by one.
@@ -507,7 +514,7 @@ rising slew and the first stage has to recover from it. Downward changes do not 
      - 0.187 to 1.734 (0.196 to 1.734)
    * - ss_cold
      - 189 (168)
-     - 225 (225)
+     - 226 (225)
      - 0.176 to 1.725 (0.185 to 1.725)
    * - ss_hot
      - 155 (136)
@@ -545,7 +552,7 @@ any source resistor stays at or below 133 uA and mux_out at or above 0.15 V duri
      - 99.6
      - 99.6
    * - ss_cold
-     - 39.0
+     - 39.1
      - 38.7
      - 101.3
      - 101.3
@@ -563,6 +570,43 @@ any source resistor stays at or below 133 uA and mux_out at or above 0.15 V duri
 The isolation bench runs on the flat macro in ``signoff run signoff/runab.toml``. Its figures
 equal those of the leaves extracted one by one to 0.1 dB, because the off channel's path runs
 through the mux alone.
+
+On disable pd grounds M5's gate and pdb pulls pbias6, the gates' side of Rg6, to vdd through
+a 10/0.4 um PMOS of its own (XMPU6), so M5 and M6 let go of out within a few nanoseconds and
+the pad returns to the board's 1.5 V on its 100 kOhm. The function bench disables once from
+in3 (pad at 1.5 V) and once from in0 (0.3 V), and prints the pad's highest and lowest level in
+the 0.8 us after each. The project row disable_rise holds the highest at most 0.1 V above the
+higher of the level before and 1.5 V at every corner. Figures from the function bench in
+``signoff run signoff/runab.toml`` (source: extracted macro):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From 1.5 V: highest, lowest (V)
+     - From 0.3 V: highest, lowest (V)
+     - Rise past the bound (mV, at most 100)
+   * - tt
+     - 1.516, 1.462
+     - 1.012, 0.299
+     - 15.7
+   * - ss_cold
+     - 1.511, 1.462
+     - 1.021, 0.301
+     - 10.7
+   * - ss_hot
+     - 1.518, 1.462
+     - 1.018, 0.299
+     - 17.6
+   * - ff_cold
+     - 1.514, 1.466
+     - 1.007, 0.291
+     - 13.8
+
+From 0.3 V the pad rises along the board load alone and reaches about 1.0 V by the end of the
+window. Before the pull-up, on the same flat macro, the pad rose to 2.82 V at tt and 2.98 V at
+ss_hot from 1.5 V, and to 2.06 V at ss_hot from 0.3 V (design notes, Power-down of the output
+sources).
 
 Model
 -----
@@ -607,7 +651,7 @@ extracted leaves).
      - 64.3, 185.0
      - -90.7, -103.4
      - -75.3, -95.0
-     - 75.4
+     - 75.3
    * - ss_cold
      - 99.3
      - 98.2
@@ -627,17 +671,17 @@ extracted leaves).
      - 116.3
      - 66.2, 210.8
      - -87.9, -108.5
-     - -75.0, -102.1
-     - 75.0
+     - -74.9, -102.1
+     - 74.9
 
 The fit holds at every corner, so the harmonics at 1 and 5 MHz are those of the transistors
 and of the model alike, within 0.01 dB, since the fit sets them there. The model's 64-period
 record at 5 MHz has its largest spur at HD2 (10 MHz), and its SFDR meets the stretch row's
-66 dB with 7.2 to 9.4 dB to spare.
+66 dB with 7.2 to 9.3 dB to spare.
 
 At tt, ss_cold and ss_hot the extracted core's HD2 rises by 15.4 to 19.3 dB from 1 to 5 MHz,
 and e2 is zero. At ff_cold it rises by only 12.9 dB, less than in proportion to the frequency,
-and e2 is 7.7e-5 /V; without it the fit stopped 0.54 dB from both tones and the model gave no
+and e2 is 7.6e-5 /V; without it the fit stopped 0.54 dB from both tones and the model gave no
 SFDR there. e2 is a stand-in fitted to two tones, not the mechanism of the transistors. In
 DC sweeps at ff_cold, made once outside CI, the transistors' static HD2 is -114.5 dBc while
 e2 gives -94.3 dBc of the opposite sign, so below 1 MHz the model's HD2 at ff_cold levels off
@@ -730,7 +774,7 @@ leaves on the east edge. Every port is labelled on metal in the top cell.
      - inner ring
      - Metal3 and Metal4, 3 um
 
-The flat extraction carries 2144 fF of wiring capacitance, against 1965 fF in the five leaves
+The flat extraction carries 2155 fF of wiring capacitance, against 1974 fF in the five leaves
 extracted alone. ``make wiring`` splits each net between the leaves into the part drawn in
 the leaves and the part that the macro adds. The benches that instantiate a leaf alone (loop,
 offset, thd_buffer and the model bench with the op amp, bias and pad stage extracted, and
@@ -794,7 +838,7 @@ figures of those runs in ``.ci/run``.
    * - runab_opamp
      - 154.5 x 75.2
      - 11611
-     - 713
+     - 722
      - phase margin 63.5 deg (at least 55), ff_cold
    * - runab_mux
      - 29.6 x 86.7
@@ -811,7 +855,7 @@ figures of those runs in ``.ci/run``.
      - 28.9 x 29.7
      - 858
      - 35
-     - disabled current 1.7 nA (at most 1 uA), ff_cold at 85 C; mirror current 21.4 uA (18 to
+     - disabled current 0.096 nA (at most 1 uA), ff_cold at 85 C; mirror current 21.4 uA (18 to
        22), ff_cold
    * - runab_pad
      - 27.0 x 12.8
@@ -854,7 +898,9 @@ Plots
 
 The plots are made by ``make datasheet`` from the runs named above: the THD over the corners
 on the flat macro, the loop gain on the extracted leaves with the macro's wiring, and the
-model's spectrum at ss_hot.
+model's spectrum at ss_hot. The committed plots were drawn by ``datasheet/plots.py`` from the
+run folders of ``signoff run signoff/runab.toml`` in ``.ci/run``, the same decks at the same
+corners.
 
 .. image:: figures/runab_loop_gain.png
 
@@ -980,13 +1026,15 @@ the cells carry the sizes it prints. Each device's reason stands beside it in it
 Results
 ~~~~~~~
 
-The figures come from ``signoff run signoff/runab_iq.toml`` (new blocks on their schematics,
-reused leaves extracted), which ``make check`` runs in ``.ci/run``. The loop rows break each
-loop by the two-run injection of ``runab/loopgain.py``: each follower on its resistor string,
-the FDA with the sources in both halves in opposite phase (differential loop) and in phase
-(common-mode loop). The FDA's DC gain is the differential loop gain at DC over the network's
-feedback factor (-6.02 dB at every corner). The disabled rows are taken at 85 C at every
-corner. Every row is met at every corner.
+The figures come from ``signoff run signoff/runab_iq.toml`` as ``make check`` runs it in
+``.ci/run`` on a fresh clone: every one of the seven leaves extracted from its own layout, and
+the top cell's estimated wire loads between them (source: extracted leaves, estimated wiring).
+The loop rows break each loop by the two-run injection of ``runab/loopgain.py``: each follower
+on its resistor string, the FDA with the sources in both halves in opposite phase (differential
+loop) and in phase (common-mode loop). The loop bench joins the blocks itself, with the same
+wire loads on the nets between them. The FDA's DC gain is the differential loop gain at DC
+over the network's feedback factor (-6.02 dB at every corner). The disabled rows are taken at
+85 C at every corner. Every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -999,22 +1047,22 @@ corner. Every row is met at every corner.
      - ff_cold
    * - THD, 1 Vpp a side (2 Vpp differential) at 1 MHz, centred at 0.9 V (dBc)
      - -60 (stretch -70)
-     - -90.6
-     - -89.1
-     - -86.2
-     - -92.2
+     - -90.7
+     - -89.0
+     - -86.1
+     - -92.4
    * - THD, centred at 0.8 V (dBc, project row)
      - -60
+     - -94.8
      - -94.7
-     - -94.6
      - -89.0
-     - -98.2
+     - -98.5
    * - THD, centred at 1.0 V (dBc, project row)
      - -60
-     - -88.4
-     - -85.6
-     - -84.1
-     - -89.6
+     - -88.5
+     - -85.5
+     - -84.0
+     - -89.7
    * - FDA open-loop DC gain with network and pads (dB)
      - 66
      - 85.6
@@ -1041,65 +1089,75 @@ corner. Every row is met at every corner.
      - 81.7
    * - follower phase margin (deg)
      - 55
-     - 74.9
-     - 76.5
-     - 78.9
-     - 69.4
+     - 76.6
+     - 78.1
+     - 80.1
+     - 71.6
    * - FDA differential loop phase margin (deg)
      - 55
-     - 94.5
-     - 96.5
-     - 96.1
-     - 92.5
+     - 94.7
+     - 96.6
+     - 96.2
+     - 92.7
    * - CMFB loop phase margin (deg)
      - 55
+     - 66.5
      - 68.2
-     - 69.9
-     - 70.3
-     - 65.2
+     - 68.7
+     - 63.4
    * - isolation of the unselected pair at 10 MHz (dB)
      - 60
      - 119.9
      - 120.0
      - 120.0
-     - 119.8
+     - 119.9
    * - supply current, enabled, reference included (mA)
      - 2.4
-     - 1.568
+     - 1.565
      - tt only
      - tt only
      - tt only
    * - supply current, disabled, 85 C (uA)
      - 1
-     - 0.011
-     - 0.008
-     - 0.008
-     - 0.025
+     - 0.009
+     - 0.007
+     - 0.007
+     - 0.017
    * - pad leakage, disabled, 85 C (nA)
      - 100
-     - 0.98
-     - 0.32
-     - 0.32
-     - 7.19
+     - 0.86
+     - 0.34
+     - 0.34
+     - 3.18
    * - function, worst settled error, differential or common mode (mV)
      - 10
      - 1.31
      - 1.39
      - 1.43
      - 1.19
+   * - pads' rise past the higher of their level and 1.5 V after a disable (mV, project row)
+     - 100
+     - 3.3
+     - 2.5
+     - 2.4
+     - 4.1
    * - break-before-make gap on both muxes (ns, project row)
      - 0
-     - 30.8
+     - 30.9
      - 38.3
      - 48.0
-     - 18.4
+     - 18.5
 
 Under mismatch (30 fixed-seed samples at tt, the iq_offset bench) the differential offset
-sigma is 1.69 mV against 3 mV, the pads' common mode lies within 2.18 mV of vocm in every
+sigma is 2.25 mV against 3 mV, the pads' common mode lies within 3.74 mV of vocm in every
 sample against 10 mV (project row), and the mean of the common-mode error plus or minus three
-sigma spans -3.39 to 2.50 mV against 5 mV (project row).
+sigma spans -4.56 to 4.46 mV against -5 and 5 mV (two project rows). The two 3-sigma figures
+are the rows with the least room; the error budget below sets them against the hand estimate.
+After each disable the pads rise by at most 4.1 mV past the higher of their level and 1.5 V
+(ff_cold, project row iq_disable_rise, at most 100 mV); Enable and select of the pair gives
+the disable's other figures.
 
-The loop gains of every loop at every corner:
+The loop gains of every loop at every corner (the follower's the worse of the two):
 
 .. list-table::
    :header-rows: 1
@@ -1110,20 +1168,20 @@ The loop gains of every loop at every corner:
      - ss_hot
      - ff_cold
    * - follower: crossover (MHz), gain margin (dB)
-     - 67.9, 20.3
-     - 69.9, 20.2
-     - 55.7, 19.8
-     - 83.9, 20.9
+     - 68.5, 18.0
+     - 70.4, 18.2
+     - 56.0, 17.6
+     - 84.9, 18.6
    * - FDA differential: crossover (MHz), gain margin (dB)
-     - 29.2, none below 1 GHz
-     - 30.5, none below 1 GHz
-     - 23.6, 21.4
-     - 37.2, none below 1 GHz
+     - 29.5, none below 1 GHz
+     - 30.6, none below 1 GHz
+     - 23.7, 24.6
+     - 37.7, none below 1 GHz
    * - CMFB: crossover (MHz), gain margin (dB)
-     - 25.2, 12.8
-     - 26.5, 13.5
-     - 20.5, 13.3
-     - 31.8, 12.2
+     - 25.4, 12.8
+     - 26.7, 13.5
+     - 20.6, 13.3
+     - 32.1, 12.1
 
 Error budget of the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1132,23 +1190,29 @@ Offset. With Rin = Rf the FDA's own input offset reaches padp - padn with its no
 while each follower's offset passes once, so sigma = sqrt(sA^2 + sB^2 + 4 sF^2). The sizing
 script gives 0.84 mV for each follower (pair 0.37 mV and mirror 0.47 mV a device) and 0.84 mV
 for the FDA (pair 0.37 mV, loads 0.47 mV a device): 2.06 mV at the pads. The 30 samples of
-the iq_offset bench print each share: follower A 0.84 mV, follower B 0.87 mV and the FDA's
-summing nodes 0.71 mV in sigma, and 1.69 mV at the pads (mean 0.03 mV, samples from -3.48 to
-3.69 mV). The shares alone give sqrt(0.84^2 + 0.87^2 + 4 x 0.71^2) = 1.87 mV, more than the
-1.69 mV of the same samples, which 30 samples allow. The resistor network's share, a mismatch
-of the two feedback factors times the 0.6 V between input and output common mode at 0.9 V
-(0.4 mV estimated in the plan's review, 0.9 mV at 0.3 V), is inside the pads' figure as far as
-the kit's mismatch models give it, and the bench does not separate it.
+the iq_offset bench, with every leaf extracted, print each share: follower A 0.71 mV, follower
+B 1.00 mV and the FDA's summing nodes 0.91 mV in sigma, and 2.25 mV at the pads (mean
+-0.09 mV, samples from -3.57 to 4.03 mV). The shares alone give sqrt(0.71^2 + 1.00^2 + 4 x
+0.91^2) = 2.19 mV. On the schematic the same bench gave 1.69 mV (shares 0.84, 0.87 and
+0.71 mV). The extraction gives one instance a finger, so the samples are other draws from the
+same distributions: a sigma from 30 samples has a standard error of about 13 %, so 2.06 mV
++/- 0.27 mV holds both. The drawn network's share, a mismatch of the two feedback factors
+times the 0.6 V between input and output common mode at 0.9 V (0.4 mV estimated in the plan's
+review, 0.9 mV at 0.3 V), is inside the pads' figure as far as the kit's mismatch models give
+it for the extracted strips, and the bench does not separate it.
 
 Gain error. The function bench's settled difference is 1.19 to 1.43 mV off 1.2 V over the
-corners, 0.10 to 0.12 %: the pad stage's series resistor against the 100 kOhm load and the
-finite loop gains, with Rin and Rf equal on the schematic.
+corners, 0.10 to 0.12 %, as on the schematic: the pad stage's series resistor against the
+100 kOhm load and the finite loop gains. The drawn network keeps Rin and Rf of each side of
+equal strips in one array, and the extraction adds no gain error that the bench resolves; its
+wiring couples the two sides by 0.7 and 1.8 fF (Layout of the pair).
 
-Distortion. The thd bench also records the differential signal at the muxes' outputs and at
-the followers' outputs (``split.raw``; ``python3 -m runab.measure thd split.raw --signal
-mux_diff`` or ``follower_diff`` in the run's folder). Each figure is the distortion of
-everything before that point, in the whole pair, HD3 in every case since HD2 cancels between
-the two sides:
+Distortion. The datasheet's split bench (``benches/iq/thd_split.sp`` in
+``datasheet/runab_iq_datasheet.toml``, run by ``make datasheet``) records the thd bench's tone
+at the muxes' outputs, the followers' outputs and the pads, on the same extracted leaves
+(``python3 -m runab.measure thd split.raw --signal mux_diff``, ``follower_diff`` or
+``pad_diff`` in the run's folder). Each figure is the distortion of everything before that
+point, in the whole pair, HD3 in every case since HD2 cancels between the two sides:
 
 .. list-table::
    :header-rows: 1
@@ -1159,48 +1223,106 @@ the two sides:
      - ss_hot
      - ff_cold
    * - muxes' outputs, mux_p - mux_n (dBc)
-     - -89.7
+     - -89.8
      - -88.0
-     - -85.6
-     - -91.7
+     - -85.5
+     - -91.8
    * - followers' outputs (dBc)
-     - -88.7
+     - -88.8
      - -87.2
-     - -84.3
-     - -91.1
+     - -84.2
+     - -91.2
    * - pads, padp - padn (dBc)
-     - -90.6
-     - -89.1
-     - -86.2
-     - -92.2
+     - -90.7
+     - -89.0
+     - -86.1
+     - -92.4
 
 The plan budgeted -85 dBc for the muxes, -84 dBc for the followers and -78 dBc for the FDA
-as amplitudes of one HD3, about -72 dBc in all. The muxes come to -85.6 dBc at ss_hot, as
+as amplitudes of one HD3, about -72 dBc in all. The muxes come to -85.5 dBc at ss_hot, as
 budgeted; the followers add little; and the pads are cleaner than the followers' outputs, so
 the FDA's own HD3 stands partly against what comes before it. The figures are magnitudes, so
-the shares are not split by phase here.
+the shares are not split by phase here. With the leaves extracted every figure lies within
+0.2 dB of the schematic's.
 
 Common mode. Without mismatch the pads' common mode settles within 0.13 to 0.73 mV of vocm
 (function bench, vocm at 1.4 V and 1.6 V). Under mismatch the CMFB amplifier's own offset
 and the mismatch of the loads against the CMFB's diodes reach the common mode: the sizing
 script gives 1.26 mV sigma (sense pair 0.37 mV a device, diode against load 0.52 % a device),
-and the 30 samples give a mean of -0.45 mV and a sigma of 0.98 mV.
+and the 30 samples give a mean of -0.05 mV and a sigma of 1.50 mV, 19 % over the estimate
+(0.98 mV on the schematic's draws). The mean plus or minus three sigma, -4.56 and 4.46 mV,
+lies inside the two 5 mV rows with less than 0.6 mV to spare; three times the hand estimate
+is 3.8 mV.
 
 Supply. The sizing script gives 260 uA for each follower and 940 uA for the FDA with its
 CMFB, 1.46 mA, with the bias's 30 uA (reference and diode) 1.49 mA; the supply bench gives
-1.568 mA at tt.
+1.565 mA at tt.
 
 Enable and select
 ~~~~~~~~~~~~~~~~~
 
 The function bench starts disabled, enables on I with ip at 1.5 V and in at 0.3 V (+1.2 V),
 selects Q (qp 0.3 V, qn 1.5 V, -1.2 V) and disables, with vocm at 1.4 V; then the same with
-vocm at 1.6 V. Both pads settle within 1 mV of vocm plus or minus half the difference 0.91 to
-1.14 us after en rises (ff_cold to ss_hot), about twice the plan's 0.5 us; the change from I
-to Q settles within 1 mV in 228 to 263 ns. On that change the rising pad passes its new level
-by 247 to 265 mV for a few nanoseconds and the falling pad by 52 to 58 mV, as runab's pad does
-on an upward channel change (design review R16). From the first enable to the last disable the
-pads stay within 0.57 to 2.61 V; the top figure is the kick of the disable at 6 us, at ss_hot.
+vocm at 1.6 V. The figures are those of ``.ci/run`` (source: extracted leaves, estimated
+wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enable to 1 mV (ns)
+     - I to Q to 1 mV (ns)
+     - Pads' lowest and highest, first enable to last disable (V)
+     - Rise after a disable (mV)
+     - Dip after a disable (mV)
+   * - tt
+     - 978
+     - 259
+     - 0.661, 2.470
+     - 3.3
+     - 155
+   * - ss_cold
+     - 930
+     - 251
+     - 0.656, 2.453
+     - 2.5
+     - 160
+   * - ss_hot
+     - 1074
+     - 271
+     - 0.650, 2.471
+     - 2.4
+     - 168
+   * - ff_cold
+     - 866
+     - 238
+     - 0.624, 2.466
+     - 4.1
+     - 143
+
+Enable. Both pads settle within 1 mV of vocm plus or minus half the difference 0.87 to
+1.07 us after en rises, about twice the plan's 0.5 us. The cause was separated in one run of
+the function deck at ss_hot with the leaves extracted and more nodes saved (a copy of its run
+folder, outside CI): the followers settle within 1 mV at 0.53 us and padp - padn at 0.56 us,
+and the pads' common mode, 4.3 mV low at 0.6 us, is left, decaying with about 0.28 us. pbias,
+charging the 73 pbias units from the bias's 20 uA, is within 1 mV only at 1.35 us. With pbias
+forced to its final value at enable (a diagnostic only) the followers settled at 0.26 us, the
+difference at 0.33 us and the pads still at 0.90 us. So pbias's charge costs about 0.16 us,
+and the rest is the common-mode loop's start: while disabled the CMFB's sensed common mode is
+held at vss, and on enable the 200 kOhm averaging resistors charge it and the sense pair's
+gates behind their 0.5 pF. No row bounds the enable time; the bench's 3 us windows hold it.
+
+Select. The change from I to Q settles within 1 mV in 238 to 271 ns. On that change the
+rising pad passes its new level by 255 to 273 mV for a few nanoseconds and the falling pad by
+50 to 55 mV, as runab's pad does on an upward channel change (design review R16).
+
+Disable. Power-down pulls M6's gates to vdd in the followers and the FDA, so the pads no
+longer rise on a disable: their highest level after each disable stays within 2.4 to 4.1 mV of
+the higher of their level before and 1.5 V (project row iq_disable_rise, at most 100 mV),
+where the first cut reached 2.61 V at ss_hot. Instead both pads dip, by 143 to 168 mV below
+the lower of their level and 1.5 V within 20 ns of en falling: the followers' outputs fall by
+up to 0.43 V as their bias collapses and couple into the FDA's outputs through Cin and Cf.
+The pads then return to the board's 1.5 V on their 100 kOhm. No row bounds the dip.
 
 .. image:: figures/runab_iq_function.png
 
@@ -1210,5 +1332,72 @@ Loop gain of a follower, of the FDA's differential loop and of its CMFB loop at 
 
 Both plots are drawn by ``iq_loop_plot`` and ``iq_enable_plot`` of ``datasheet/plots.py``
 (``make datasheet`` runs the iq_loop and iq_function benches for them). The committed plots
-were drawn from the run folders of ``signoff run signoff/runab_iq.toml``, the same decks at
-the same corners; source: schematic of the new blocks, extracted reused leaves.
+were drawn from the run folders of ``signoff run signoff/runab_iq.toml`` in ``.ci/run``, the
+same decks at the same corners; source: extracted leaves, estimated wiring.
+
+Layout of the pair
+~~~~~~~~~~~~~~~~~~
+
+The pair's three new blocks are drawn as leaves of their own by ``layout/runab_iq_follower.py``,
+``layout/runab_fda_amp.py`` and ``layout/runab_fda_network.py`` on the helpers of
+``layout/draw.py``; the follower's script calls the op amp core's routine, ``two_stage``,
+with its own sizes. Each leaf is signed off alone by ``signoff run signoff/<leaf>.toml`` on
+its locked row of the pair's loop bench, with the other blocks on their schematics: zero DRC
+errors, an LVS match and the row at every corner. The figures are those of ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Area (um²)
+     - Wiring capacitance (fF)
+     - Row on the block alone, worst corner
+   * - runab_iq_follower
+     - 127.1 x 66.0
+     - 8386
+     - 473
+     - follower phase margin 71.7 deg (at least 55), ff_cold
+   * - runab_fda_amp
+     - 175.2 x 125.4
+     - 21970
+     - 1419
+     - CMFB loop phase margin 63.4 deg (at least 55), ff_cold
+   * - runab_fda_network
+     - 101.7 x 100.7
+     - 10240
+     - 314
+     - differential loop phase margin 92.1 deg (at least 55), ff_cold
+
+The follower has the op amp core's arrangement: its input pair of four units a side in two
+common-centroid rows with dummies, D A B B A D over D B A A B D, the mirror over its cascodes
+in one column a unit, M5 in one row, M6 and M7 of the core's pbias units, the four power-down
+switches in one row and Cc with its top plate on out. The FDA's amplifier draws its p half
+west and its n half east, mirrored about one axis. Its input pair is one row in the tail's own
+well, D B A A B A B B A D; its loads, the CMFB's diode units that they copy and the CMFB's
+reference loads stand interdigitated in one row of 10/2 um units with every group's centroid on
+the axis, each cascode in its load's column; the CMFB's sense pair is one row in its own well,
+D S R R S S R R S D; M5 and M6 sit at the outer ends, the two Cc at the top corners and the
+200 kOhm averaging resistors, bent in eight stripes, between their series gates. The network
+draws the four 20 kOhm rppd as ten strips of 2 x 77 um in one row, D Rin_p Rf_p Rf_n Rin_n
+Rin_n Rf_n Rf_p Rin_p D, so each resistor's two strips share the row's centre, inside a ring of
+substrate ties; its four 1 pF capacitors form a 2 x 2 group with Cin_p and Cf_p on one
+diagonal and Cin_n and Cf_n on the other, so each side's gain is set by the ratio of two
+capacitors on one diagonal (design review B8). The tracks below the strips run in the order
+inp, sump, outn, a vss shield, outp, sumn, inn, so each summing node lies between its own
+two feeding nets and the sides couple by 0.7 and 1.8 fF.
+
+As for runab's leaves, no own script measures the distance from an N+ area to a substrate tie
+or the space beside a wide line: the sign-off DRC runs the kit's full deck, which holds both
+rules, and finds each leaf clean. A planted fault in the drawn network, one strip of Rin_p
+joined to sumn instead of sump, is caught by LVS in ``signoff run
+signoff/runab_fda_network.toml``.
+
+.. image:: figures/runab_iq_follower_layout.png
+
+.. image:: figures/runab_fda_amp_layout.png
+
+.. image:: figures/runab_fda_network_layout.png
+
+The pair is not yet drawn as one macro: the top cell joins the seven leaves with estimated
+wire loads, and ``signoff/pending`` holds the macro.

@@ -1083,7 +1083,7 @@ Enable time of the pair
    hold it with room.
 
 Power-down of the output sources
--------------------------------
+--------------------------------
 
 On disable the port's pad was driven almost to the supply before it went high-Z (design
 review R21). The function deck with a disable from in3 (1.5 V) and one from in0 (0.3 V),
@@ -1120,7 +1120,8 @@ combinations at ss_hot), so they keep XMPD at 1 um with XMPU6 at 10 um. Both pad
 then fall by 130 to 165 mV below the lower of their level and 1.5 V within 20 ns of the
 disable, whatever those sizes (126 to 146 mV at ss_hot over the same combinations): both
 followers' outputs drop by up to 0.43 V as their bias collapses, and couple into the outputs
-through Cin and Cf. No row bounds the dip, and the datasheet states it.
+through Cin and Cf. No row bounds the dip, and the datasheet states it. With every leaf of the pair extracted
+the dip is 143 to 168 mV over the corners (``.ci/run``, iq_function).
 
 The function benches print the pads' highest and lowest level after each disable, and the
 project rows disable_rise (``signoff/runab.toml``, on the flat macro) and iq_disable_rise
@@ -1128,6 +1129,10 @@ project rows disable_rise (``signoff/runab.toml``, on the flat macro) and iq_dis
 and the board's 1.5 V at every corner. Each figure is floored at zero, because a pad that
 stays inside that bound has no excursion beyond it. The datasheet gives the figures of
 ``.ci/run``.
+
+The bias's own configuration simulates the op amp core's schematic on pbias, and with the
+pull-up there its disabled current at ff_cold, 85 C fell from 1.7 nA to 0.096 nA (``.ci/run``,
+row bias_disabled_current). The cause was not separated.
 
 Layout of the pair's leaves
 ---------------------------
@@ -1324,6 +1329,81 @@ only the nodes that their figures read, as the transient benches did. The pair's
 (the tone after the muxes and the followers) moved to a datasheet bench,
 ``datasheet/runab_iq_datasheet.toml``, so the CI bench saves the two pads alone.
 
+With the pair's leaves added, the first clean-clone ``.ci/run`` took 21 minutes 22 seconds and
+140 CPU-minutes on 8 cores, over the 130 CPU-minutes aimed at, and failed twice (below: the
+function deck's step and the CMFB fault). Timing single runs from its run folders showed three
+more costs. Every operating point of the extracted blocks began with Newton from zero, which
+failed, then dynamic and true gmin stepping, which failed too, and only then source stepping,
+which converged: about 6 s of CPU for each operating point of the flat macro at ss_hot, of
+which 1 s is reading the netlist. The isolation benches take 16 of them a run. The
+configurations of the extracted blocks now start at source stepping (``noopiter
+gminsteps=0``), which takes 2.5 s there. The disabled benches, whose transient of 20 us ran at
+the default 10 ns maximum step, now step up to 100 ns; the circuit is static but for the
+pad's one ramp. They keep gmin stepping (``.option gminsteps=1`` in the deck), because in a
+disabled circuit the floating nodes' state depends on the start: with source stepping the
+pair's disabled current at ff_cold read 0.0246 uA against 0.0175 uA, both far under 1 uA. Each
+change against the run before it, from ``signoff sim`` of the same benches on the same
+extracted leaves:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 14 16
+
+   * - Change
+     - Figure, old and new
+     - Corner
+     - CPU seconds, old and new
+   * - source stepping first, in the six configurations of the extracted blocks
+     - isolation 96.8825 and 96.8825 dB; dc_gain 81.9519 and 81.9519 dB; phase margin
+       63.7384 and 63.7375 deg; offset sigma 1.407585 and 1.407548 mV; the pair's loop rows
+       equal to 0.002 dB and 0.002 deg, iq_offset_sigma 2.246777 and 2.246777 mV,
+       iq_cm_offset_3sigma 4.461559 and 4.461559 mV, iq_isolation 119.853 and 119.853 dB;
+       select_gap 19.253 and 19.408 ns (0.8 %), iq_select_gap 18.428 and 18.494 ns (0.4 %)
+     - the rows' worst corners
+     - one operating point of the flat macro at ss_hot 6.05 and 2.49
+   * - disabled benches: steps of up to 100 ns, gmin stepping kept
+     - port 0.0125032 and 0.0125032 uA, 27.790 and 27.654 nA (0.5 %); pair 0.0174674 and
+       0.0174675 uA, 3.17712 and 3.17712 nA
+     - ff_cold, 85 C
+     - the pair at ff_cold 82 and 26, at tt 101 and 47 (before the change of start)
+   * - function: steps of up to 15 ns (was 20 ns), after the failure below
+     - 0.9603 and 0.9604 mV; disable_rise 17.536 and 17.551 mV
+     - ss_cold; ss_hot
+     - one mismatch sample 35 and 33 (the 20 ns run stopped at 7.16 of 9.3 us)
+   * - function_mismatch: the 30 samples stop after the four channel windows (``at =
+       {disables = [0]}``), since the disables are judged at the corners
+     - every one of the 30 samples' error_mv equal, worst 5.6791 mV
+     - tt samples
+     - 1254 and 870, the bench's 34 runs
+   * - the op amp's planted layout fault redraws the op amp alone (was ``make layout``, every
+       leaf and the macro, since the patch is in ``draw.py``)
+     - caught by LVS as before
+     - none
+     - 252 and about 45 for the fault's build
+
+The same run's folders timed ctrl_gap at 96 s of CPU a corner; a 0.5 ns step took 68 s but
+moved the gap from 19.00 to 18.82 ns (0.9 %), close to the 1 % allowed, and it was not taken.
+
+Function deck: a step too small in one mismatch sample
+   With the maximum step at 20 ns, mismatch sample 10 of the port's function row stopped at
+   7.16 us, about 160 ns after the re-enable while the pad slewed from 1.5 V toward 0.3 V,
+   with "timestep too small". The node it named, the bench reference's gate, was only where
+   the step was cut: in a copy of the run folder with every node saved (outside CI), out and
+   the pad were the nodes moving most in the last 30 ns, slewing from 1.5 V toward 0.3 V. The
+   row has no value from such a run, so CI failed. A 10 or 15 ns maximum step, or a 1 ns
+   print step at 20 ns, ran the sample through; gear's order 2 alone did not. The deck takes
+   15 ns, and all 30 samples and the four corners run.
+
+The pair's planted CMFB fault, hidden by the extracted amplifier
+   ``cmfb_inputs_exchanged.patch`` exchanged the CMFB amplifier's inputs in
+   ``cells/runab_fda_amp.spice``. Once ``signoff/runab_iq.toml`` extracted the amplifier from
+   its layout, the patched schematic no longer reached any deck, and the fault run found every
+   sample inside its row. A designer's slip of this kind is made in the schematic and the
+   drawing alike, so the patch now exchanges the sense pair's gate lines in
+   ``layout/runab_fda_amp.py`` too, and the fault rebuilds the layouts (``build = "make
+   layout"``), so the row iq_cm_error_mismatch sees it again: 1495 mV off vocm in every one
+   of the 30 samples (``.ci/run``).
+
 Planted faults
 --------------
 
@@ -1371,8 +1451,8 @@ the project.
        series drive
      - caught by LVS (``signoff run signoff/runab_port.toml``)
    * - ``cmfb_inputs_exchanged.patch``
-     - the CMFB amplifier's inputs exchanged in the FDA, so the sensed common mode drives the
-       reference side and vocm the sense side
+     - the CMFB amplifier's inputs exchanged in the FDA, in its schematic and its drawing
+       alike, so the sensed common mode drives the reference side and vocm the sense side
      - caught by the row iq_cm_error_mismatch: 1495 mV off vocm in every one of the 30
        samples (``signoff run signoff/runab_iq.toml``)
    * - ``layout_network_rin_crossed.patch``

@@ -17,6 +17,11 @@ they are answered on the port drawn as one macro. Q1, Q2 and Q5 to Q10 come from
 the plan for the drawn port and runab_iq, and Q12 and Q13 from the second reading of that plan.
 They are answered on the first cut of runab_iq, its new blocks on their schematics and the
 reused leaves extracted, with the figures of ``signoff run signoff/runab_iq.toml``.
+R18 to R22 come from a reading of the pair's first cut, and B5, B7, B8 and B9 from the reading
+of the plan for the pair's drawing and the bypass mode; the bypass mode's findings (B1 to B4 and
+B6) wait for that mode. They are answered on the pair with its follower, FDA amplifier and
+network drawn and extracted one by one and joined by estimated wire loads, and on the port with
+the output source's pull-up in its drawn macro, with the figures of ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +324,86 @@ reused leaves extracted, with the figures of ``signoff run signoff/runab_iq.toml
        mux's own 22.1 fF. Each deck names the run that gave its values.
      - loop, offset and model rows in ``signoff run signoff/runab.toml``, mux_thd in
        ``signoff/runab_mux.toml``
+   * - R18
+     - ``cells/runab_iq.spice`` joined its blocks with no estimated wire loads, so the pair's
+       rows were judged with no wiring between the blocks.
+     - minor
+     - Estimated wire loads in the top cell, on the scale of the port's flat extraction: 30 fF
+       on mux_p, mux_n and the followers' outputs, 20 fF on sump and sumn, 40 fF on outp and
+       outn, which are also the CMFB's sense lines, and 40 fF on pbias. The loop bench, which
+       joins the blocks itself, carries the same loads. The pair's macro will replace them.
+     - every row of ``signoff/runab_iq.toml``, with the seven leaves extracted
+   * - R19
+     - The pads took 0.91 to 1.14 us after enable to settle within 1 mV, twice the plan's
+       0.5 us, and the cause was not separated.
+     - minor
+     - Separated in one run of the function deck at ss_hot with the leaves extracted, and once
+       more with pbias forced to its final value at enable (a diagnostic outside CI): the pads
+       settle in 1.07 us, and 0.90 us with pbias forced, so pbias's charge costs about
+       0.16 us and the rest is the common-mode loop's start from cm held at vss. Stated in
+       the datasheet (Enable and select of the pair); no speed-up was made.
+     - iq_function, datasheet
+   * - R20
+     - On disable the pair's pads rose by 0.4 V or more (2.61 V at ss_hot), because M5 was cut
+       at once while M6's gates followed pbias through Rg6.
+     - minor
+     - Power-down pulls pbias6 to vdd with a 10/0.4 um PMOS of its own in each follower and
+       in the FDA. The function bench prints the pads' highest and lowest level after each
+       of its two disables, and the project row iq_disable_rise holds the highest at most
+       0.1 V above the higher of the level before and 1.5 V: 4.1 mV at worst. The pads dip
+       instead, by 143 to 168 mV below the lower of the two (no row bounds it; the datasheet states
+       it).
+     - project row iq_disable_rise in ``signoff/runab_iq.toml``
+   * - R21
+     - On disable runab's pad was driven almost to the supply before it went high-Z: 2.82 V
+       at tt and 2.98 V at ss_hot from 1.5 V on the flat macro.
+     - serious
+     - The same pull-up in the op amp core (XMPU6, 10/0.4 um, on pdb, which the core's ports
+       now carry), with its power-down switch on M5's gate narrowed to 0.3 um so that M5 lets
+       go of out after M6 is off; drawn in the core's layout and wired in the macro. The
+       function bench disables from 1.5 V and again from 0.3 V, and the project row
+       disable_rise holds the pad's highest level at most 0.1 V above the higher of its level
+       before and 1.5 V: 17.6 mV at worst on the flat macro. Every runab row holds.
+     - project row disable_rise in ``signoff/runab.toml``
+   * - R22
+     - The project row iq_cm_offset_3sigma judged only the upper tail of the common-mode
+       error, the mean plus three sigma.
+     - minor
+     - A second project row, iq_cm_offset_3sigma_low, holds the mean minus three sigma of the
+       same figure at -5 mV or above. With the leaves extracted the two tails are 4.46 and
+       -4.56 mV.
+     - project rows iq_cm_offset_3sigma and iq_cm_offset_3sigma_low
+   * - B5
+     - A configuration that lists runab_fda, the wrapper of the FDA's amplifier and network,
+       hides its children's layouts, so every deck through runab_iq would have kept the FDA's
+       schematic.
+     - serious
+     - The wrapper is gone: ``cells/runab_iq.spice`` instantiates runab_fda_amp and
+       runab_fda_network, each in its own file, and ``signoff/runab_iq.toml`` lists both with
+       their layouts. The run folders of ``.ci/run`` show the FDA's devices as the extracted
+       ones (one instance a finger, with the extracted capacitors).
+     - every row of ``signoff/runab_iq.toml``
+   * - B7
+     - The plan's list of estimated wire loads left out sump, sumn and the CMFB's sense lines.
+     - minor
+     - sump and sumn carry 20 fF each. The CMFB senses the outputs inside the amplifier leaf,
+       so its sense lines between the two leaves are outp and outn, which carry 40 fF.
+     - every row of ``signoff/runab_iq.toml``
+   * - B8
+     - Four different capacitors in a 2 x 2 group cannot share one centroid.
+     - minor
+     - The network draws each side's Cin and Cf on one diagonal of the 2 x 2 group, so the
+       ratio that sets each side's gain is that of two capacitors on one diagonal.
+     - LVS of ``signoff/runab_fda_network.toml``, iq_function
+   * - B9
+     - CI time: with the pair's leaves extracted CI would reach about 200 CPU-minutes.
+     - minor
+     - Before the leaves were added, the thd benches settle for 2 us and record four periods
+       at 2 ns steps, the function benches take steps of up to 15 ns in their settled stretches,
+       ctrl_gap changes every 250 ns, isolation takes one operating point a selection, the
+       model's 1 MHz tone is timed as the thd bench, and every bench saves only what it
+       reads; each change moved its figures by less than 1 % (design notes, CI time). With
+       the leaves added, the extracted blocks' operating points start with source stepping,
+       where every one of them ended, and the disabled benches take steps of up to 100 ns.
+       ``.ci/run`` on a fresh clone took @CIWALL@ and @CICPU@ CPU-minutes on 8 cores.
+     - CI time, written in the README

@@ -26,21 +26,21 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| THD, 1 Vpp at 1 MHz centred at 0.9 V, through mux and buffer | at most -60 dBc | -83.4 dBc | ss_hot | signoff/runab.toml | extracted macro |
-| THD of the macro, same tone (row of the macro's own configuration) | at most -60 dBc | -83.4 dBc | ss_hot | signoff/runab_port.toml | extracted macro |
+| THD, 1 Vpp at 1 MHz centred at 0.9 V, through mux and buffer | at most -60 dBc | -83.3 dBc | ss_hot | signoff/runab.toml | extracted macro |
+| THD of the macro, same tone (row of the macro's own configuration) | at most -60 dBc | -83.3 dBc | ss_hot | signoff/runab_port.toml | extracted macro |
 | THD, tone centred at 0.8 V and at 1.0 V (project row) | at most -60 dBc | -79.9 dBc | ss_hot, 1.0 V | signoff/runab.toml | extracted macro |
 | open-loop DC gain, input at 0.9 V | at least 66 dB | 82.0 dB | ss_hot | signoff/runab.toml | extracted leaves |
 | open-loop DC gain, input at 0.3 V and at 1.5 V (project row) | at least 66 dB | 74.6 dB | ss_hot, 0.3 V | signoff/runab.toml | extracted leaves |
 | follower phase margin on the pad load | at least 55 deg | 63.7 deg | ff_cold | signoff/runab.toml | extracted leaves |
-| input offset sigma, 30 samples | at most 3 mV | 1.47 mV | tt | signoff/runab.toml | extracted leaves |
+| input offset sigma, 30 samples | at most 3 mV | 1.41 mV | tt | signoff/runab.toml | extracted leaves |
 | off-channel isolation at 10 MHz | at least 60 dB | 96.9 dB | ss_hot | signoff/runab.toml | extracted macro |
 | supply current, enabled, reference included | at most 1.2 mA | 0.936 mA | tt | signoff/runab.toml | extracted macro |
-| supply current, disabled | at most 1 uA | 0.012 uA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted macro |
-| pad leakage, disabled | at most 100 nA | 27.1 nA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted macro |
-| function, settled pad error, typical corner | at most 10 mV | 0.73 mV | tt | signoff/runab.toml | extracted macro |
+| supply current, disabled | at most 1 uA | 0.0125 uA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted macro |
+| pad leakage, disabled | at most 100 nA | 27.7 nA | ff, 3.6 V, 85 C | signoff/runab.toml | extracted macro |
+| function, settled pad error, typical corner | at most 10 mV | 0.74 mV | tt | signoff/runab.toml | extracted macro |
 | function, settled pad error, every corner | at most 10 mV | 0.96 mV | ss_cold | signoff/runab.toml | extracted macro |
-| function, every one of 30 mismatch samples (project row) | at most 10 mV | 5.00 mV | tt, sample 8 | signoff/runab.toml | extracted macro |
-| THD, stretch | at most -70 dBc | -83.4 dBc | ss_hot | signoff/runab.toml | extracted macro |
+| function, every one of 30 mismatch samples (project row) | at most 10 mV | 5.68 mV | tt, sample 2 | signoff/runab.toml | extracted macro |
+| THD, stretch | at most -70 dBc | -83.3 dBc | ss_hot | signoff/runab.toml | extracted macro |
 | model unity-gain frequency against the transistors | at most 15 % | 3.08 % | ss_hot | signoff/runab.toml | model against extracted leaves |
 | model SFDR, 1 Vpp at 5 MHz, stretch | at least 66 dB | 73.2 dB | ss_hot | signoff/runab.toml | model |
 | decoder RTL, self-checking bench | 0 failures | 0 of 128 checks | Icarus | signoff/runab.toml | RTL |
@@ -48,17 +48,18 @@ Every figure below is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 
 | decoder flow, worst setup slack, slow and fast with 5 % derate | at least 0 ns | 3.03 ns | slow | signoff/runab.toml | routed block |
 | decoder flow, worst hold slack | at least 0 ns | 6.14 ns | fast | signoff/runab.toml | routed block |
 | decoder flow, routing and antenna violations | 0 | 0 | | signoff/runab.toml | routed block |
+| disable, pad's highest level past the higher of its level before and 1.5 V (project row) | at most 100 mV | 17.6 mV | ss_hot | signoff/runab.toml | extracted macro |
 | select change, break-before-make gap (project row) | at least 0 ns | 19.4 ns | ff_cold | signoff/runab.toml | extracted macro |
 | select change, peak source current (project goal) | at most 300 uA | 133 uA | ff_cold | signoff/runab.toml | extracted macro |
-| select change, lowest mux_out (project goal) | at least 0.08 V | 0.150 V | ff_cold | signoff/runab.toml | extracted macro |
-| select change, outgoing source current (project goal) | at most 150 uA | 65.4 uA | ff_cold | signoff/runab.toml | extracted macro |
-| select change, uninvolved source current (project goal) | at most 10 uA | 1.23 uA | ff_cold | signoff/runab.toml | extracted macro |
+| select change, lowest mux_out (project goal) | at least 0.08 V | 0.151 V | ff_cold | signoff/runab.toml | extracted macro |
+| select change, outgoing source current (project goal) | at most 150 uA | 65.3 uA | ff_cold | signoff/runab.toml | extracted macro |
+| select change, uninvolved source current (project goal) | at most 10 uA | 1.24 uA | ff_cold | signoff/runab.toml | extracted macro |
 | op amp alone, follower phase margin | at least 55 deg | 63.5 deg | ff_cold | signoff/runab_opamp.toml | extracted |
 | mux alone, off-channel isolation at 10 MHz | at least 60 dB | 119.3 dB | ss_hot | signoff/runab_mux.toml | extracted |
 | mux alone, THD share, 1 Vpp at 1 MHz into the follower (project row) | at most -76 dBc | -81.4 dBc | ss_hot | signoff/runab_mux.toml | extracted |
 | decoder alone, disabled current, select pins at mid-supply | at most 1 uA | 0.0019 uA | ff, 3.6 V, 85 C | signoff/runab_ctrl.toml | extracted |
 | decoder on the drawn mux, break-before-make gap (project row) | at least 0 ns | 19.0 ns | ff_cold | signoff/runab_ctrl.toml | extracted |
-| bias alone, disabled current | at most 1 uA | 1.7 nA | ff, 3.6 V, 85 C | signoff/runab_bias.toml | extracted |
+| bias alone, disabled current | at most 1 uA | 0.096 nA | ff, 3.6 V, 85 C | signoff/runab_bias.toml | extracted |
 | bias alone, mirror current into the pbias diode (project row) | 18 to 22 uA | 21.4 uA | ff_cold | signoff/runab_bias.toml | extracted |
 | pad stage alone, pad leakage | at most 100 nA | 0.18 nA | ff, 3.6 V, 85 C | signoff/runab_pad.toml | extracted |
 | pad stage alone, capacitance at 1 MHz (project row) | at most 80 fF | 24.9 fF | ss_hot | signoff/runab_pad.toml | extracted |
@@ -73,7 +74,7 @@ The leaves' pictures are in `doc/figures/`, and the datasheet's Layout section g
 
 ## runab_iq
 
-runab_iq observes either differential baseband pair, I (ip, in) or Q (qp, qn), on two pads, padp and padn, with their common mode set to a board reference, vocm (1.5 V within 0.1 V), so that a differential probe or ADC sees the baseband as it is. Two runab_mux pick the pair, one a side (channel 0 I, channel 1 Q, channels 2 and 3 tied to vss and held open). Two input followers, the runab_opamp topology resized for their load, keep the observed nodes unloaded and drive a fully differential amplifier (FDA) with Rin = Rf = 20 kOhm of rppd and 1 pF across each resistor, so that padp - padn follows the selected difference with a gain of one. A common-mode feedback loop senses the outputs through 200 kOhm averaging resistors, whose series switches open while disabled, into an amplifier whose inputs sit at vocm, and sets the pads' common mode to vocm. One runab_ctrl with sel1 tied to vss drives both muxes, one runab_bias biases the followers and the FDA, and two runab_pad stages drive the pads; these four leaves are runab's, unchanged. The new blocks are `cells/runab_iq_follower.spice` and `cells/runab_fda.spice`, joined in `cells/runab_iq.spice`. They are a first cut of transistors, not drawn yet, so every figure below simulates them on their schematics (kit models, no wiring) with the reused leaves extracted from their layouts.
+runab_iq observes either differential baseband pair, I (ip, in) or Q (qp, qn), on two pads, padp and padn, with their common mode set to a board reference, vocm (1.5 V within 0.1 V), so that a differential probe or ADC sees the baseband as it is. Two runab_mux pick the pair, one a side (channel 0 I, channel 1 Q, channels 2 and 3 tied to vss and held open). Two input followers, the runab_opamp topology resized for their load, keep the observed nodes unloaded and drive a fully differential amplifier (FDA) with Rin = Rf = 20 kOhm of rppd and 1 pF across each resistor, so that padp - padn follows the selected difference with a gain of one. A common-mode feedback loop senses the outputs through 200 kOhm averaging resistors, whose series switches open while disabled, into an amplifier whose inputs sit at vocm, and sets the pads' common mode to vocm. One runab_ctrl with sel1 tied to vss drives both muxes, one runab_bias biases the followers and the FDA, and two runab_pad stages drive the pads; these four leaves are runab's, unchanged. The new blocks are `cells/runab_iq_follower.spice`, `cells/runab_fda_amp.spice` (the FDA's amplifier with its CMFB) and `cells/runab_fda_network.spice` (its resistor network), joined with the four reused leaves in `cells/runab_iq.spice`. Each new block is drawn as a leaf of its own by a script under `layout/` and signed off alone on its row of the pair's loop bench. The pair is not yet drawn as one macro: its top cell joins the seven leaves, each extracted from its own layout, with estimated wire loads between them on the scale of the port's flat extraction, so every figure below has that source (extracted leaves, estimated wiring).
 
 ```
  ip, qp --> runab_mux (p) -- mux_p --> runab_iq_follower -- follower_p --+  runab_fda_network
@@ -86,37 +87,42 @@ runab_iq observes either differential baseband pair, I (ip, in) or Q (qp, qn), o
 
 ### Results of runab_iq
 
-Every figure is the worst over the four corners of runab, from `signoff run signoff/runab_iq.toml` as `make check` runs it (source: schematic of the new blocks with the reused leaves extracted). The disabled rows run every corner at 85 C.
+Every figure is the worst over the four corners of runab, from one run of `make check` in `.ci/run` on a fresh clone. The pair's rows come from `signoff run signoff/runab_iq.toml`, which simulates every one of the seven leaves extracted from its own layout, joined by the top cell's estimated wire loads (source: extracted leaves, estimated wiring). The leaf rows come from the configuration of each new leaf, which simulates that leaf extracted on its locked row of the pair's loop bench, with the other blocks on their schematics (source: extracted). The disabled rows run every corner at 85 C.
 
 | row | limit | figure | corner | run | source |
 |---|---|---|---|---|---|
-| THD, 1 Vpp a side (2 Vpp differential) at 1 MHz, inputs centred at 0.9 V, padp - padn | at most -60 dBc | -86.2 dBc | ss_hot | signoff/runab_iq.toml | schematic |
-| THD, inputs centred at 0.8 V and at 1.0 V (project row) | at most -60 dBc | -84.1 dBc | ss_hot, 1.0 V | signoff/runab_iq.toml | schematic |
-| FDA open-loop DC gain, with its network and the pads | at least 66 dB | 84.6 dB | ss_hot | signoff/runab_iq.toml | schematic |
-| follower open-loop DC gain into its resistor string, worst of the two | at least 66 dB | 80.0 dB | ff_cold | signoff/runab_iq.toml | schematic |
-| follower DC gain, inputs at 0.3 V and at 1.5 V, vocm 1.6 V (project row) | at least 66 dB | 76.3 dB | ss_hot, 0.3 V | signoff/runab_iq.toml | schematic |
-| follower phase margin | at least 55 deg | 69.4 deg | ff_cold | signoff/runab_iq.toml | schematic |
-| FDA differential loop phase margin | at least 55 deg | 92.5 deg | ff_cold | signoff/runab_iq.toml | schematic |
-| common-mode loop phase margin | at least 55 deg | 65.2 deg | ff_cold | signoff/runab_iq.toml | schematic |
-| differential offset sigma, 30 samples | at most 3 mV | 1.69 mV | tt | signoff/runab_iq.toml | schematic |
-| pads' common mode against vocm, every one of 30 samples (project row) | at most 10 mV | 2.18 mV | tt, sample 12 | signoff/runab_iq.toml | schematic |
-| pads' common mode against vocm, mean plus three sigma, 30 samples (project row) | at most 5 mV | 2.50 mV (mean minus three sigma -3.39 mV) | tt | signoff/runab_iq.toml | schematic |
-| isolation of the unselected pair at 10 MHz | at least 60 dB | 119.8 dB | ff_cold | signoff/runab_iq.toml | schematic |
-| supply current, enabled, reference included | at most 2.4 mA | 1.568 mA | tt | signoff/runab_iq.toml | schematic |
-| supply current, disabled | at most 1 uA | 0.025 uA | ff, 3.6 V, 85 C | signoff/runab_iq.toml | schematic |
-| pad leakage, disabled, each pad held at 0 V and at the supply | at most 100 nA | 7.19 nA | ff, 3.6 V, 85 C | signoff/runab_iq.toml | schematic |
-| function, settled differential and common-mode error, typical corner | at most 10 mV | 1.31 mV | tt | signoff/runab_iq.toml | schematic |
-| function, every corner | at most 10 mV | 1.43 mV | ss_hot | signoff/runab_iq.toml | schematic |
-| THD, stretch | at most -70 dBc | -86.2 dBc | ss_hot | signoff/runab_iq.toml | schematic |
-| select change, break-before-make gap on both muxes (project row) | at least 0 ns | 18.4 ns | ff_cold | signoff/runab_iq.toml | schematic |
+| THD, 1 Vpp a side (2 Vpp differential) at 1 MHz, inputs centred at 0.9 V, padp - padn | at most -60 dBc | -86.1 dBc | ss_hot | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| THD, inputs centred at 0.8 V and at 1.0 V (project row) | at most -60 dBc | -84.0 dBc | ss_hot, 1.0 V | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| FDA open-loop DC gain, with its network and the pads | at least 66 dB | 84.6 dB | ss_hot | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| follower open-loop DC gain into its resistor string, worst of the two | at least 66 dB | 80.0 dB | ff_cold | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| follower DC gain, inputs at 0.3 V and at 1.5 V, vocm 1.6 V (project row) | at least 66 dB | 76.3 dB | ss_hot, 0.3 V | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| follower phase margin | at least 55 deg | 71.6 deg | ff_cold | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| FDA differential loop phase margin | at least 55 deg | 92.7 deg | ff_cold | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| common-mode loop phase margin | at least 55 deg | 63.4 deg | ff_cold | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| differential offset sigma, 30 samples | at most 3 mV | 2.25 mV | tt | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| pads' common mode against vocm, every one of 30 samples (project row) | at most 10 mV | 3.74 mV | tt, sample 4 | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| pads' common mode against vocm, mean plus three sigma, 30 samples (project row) | at most 5 mV | 4.46 mV | tt | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| pads' common mode against vocm, mean minus three sigma, 30 samples (project row) | at least -5 mV | -4.56 mV | tt | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| isolation of the unselected pair at 10 MHz | at least 60 dB | 119.9 dB | ff_cold | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| supply current, enabled, reference included | at most 2.4 mA | 1.565 mA | tt | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| supply current, disabled | at most 1 uA | 0.0175 uA | ff, 3.6 V, 85 C | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| pad leakage, disabled, each pad held at 0 V and at the supply | at most 100 nA | 3.18 nA | ff, 3.6 V, 85 C | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| function, settled differential and common-mode error, typical corner | at most 10 mV | 1.31 mV | tt | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| function, every corner | at most 10 mV | 1.43 mV | ss_hot | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| THD, stretch | at most -70 dBc | -86.1 dBc | ss_hot | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| disable, pads' highest level past the higher of their level before and 1.5 V (project row) | at most 100 mV | 4.1 mV | ff_cold | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| select change, break-before-make gap on both muxes (project row) | at least 0 ns | 18.5 ns | ff_cold | signoff/runab_iq.toml | extracted leaves, estimated wiring |
+| follower alone, its phase margin | at least 55 deg | 71.7 deg | ff_cold | signoff/runab_iq_follower.toml | extracted |
+| FDA amplifier alone, common-mode loop phase margin | at least 55 deg | 63.4 deg | ff_cold | signoff/runab_fda_amp.toml | extracted |
+| FDA network alone, differential loop phase margin | at least 55 deg | 92.1 deg | ff_cold | signoff/runab_fda_network.toml | extracted |
 
-`signoff run signoff/runab_iq.toml` ends in SIGNOFF PASS: every row is met at every corner, the stretch row included, and its planted fault, the CMFB amplifier's inputs exchanged, is caught by the common-mode row under mismatch (1495 mV off vocm in every sample). `signoff/pending` holds one item, the drawing of the pair's new blocks and of its top cell, which is not made yet, so no row of runab_iq is judged on an extracted layout. The function bench enables the pair on I at +1.2 V between the inputs, selects Q at -1.2 V and disables it, with vocm at 1.4 V and again at 1.6 V; both pads settle at vocm plus or minus half the difference within 1 mV in 0.91 to 1.14 us after enable (ff_cold to ss_hot).
+Each of the four configurations of runab_iq and its new leaves ends in SIGNOFF PASS: every row is met at every corner, the stretch row included. The three new leaves are DRC clean and LVS matched. The pair's planted faults are caught: the CMFB amplifier's inputs exchanged, in its schematic and its drawing alike, by the common-mode row under mismatch (1495 mV off vocm in every one of the 30 samples), and one strip of the network's Rin_p drawn onto the other side's summing node, by LVS. `signoff/pending` holds one item, the pair's macro, which is not drawn yet. The function bench enables the pair on I at +1.2 V between the inputs, selects Q at -1.2 V and disables it, with vocm at 1.4 V and again at 1.6 V; both pads settle at vocm plus or minus half the difference within 1 mV in 0.87 to 1.07 us after enable (ff_cold to ss_hot), of which pbias's charge takes about 0.16 us and the common-mode loop's start the rest (datasheet, Enable and select of the pair). On disable the pads no longer rise, but dip by 143 to 168 mV for a few tens of nanoseconds, which no row bounds.
 
 ![runab_iq enable and select at tt](doc/figures/runab_iq_function.png)
 
 ![runab_iq loop gains at every corner](doc/figures/runab_iq_loop_gain.png)
 
-Both plots were drawn from the run folders of `signoff run signoff/runab_iq.toml` by `datasheet/plots.py` (schematic of the new blocks, reused leaves extracted). The datasheet's runab_iq section gives every row at each corner, the sizes, the loops' crossovers and the pair's error budget: the offset of the three amplifiers with the FDA's noise gain of 2, the gain error, the distortion at the muxes', the followers' and the pads' outputs, and the common-mode error.
+Both plots were drawn by `datasheet/plots.py` from the run folders of `signoff run signoff/runab_iq.toml` in `.ci/run` (extracted leaves, estimated wiring). The datasheet's runab_iq section gives every row at each corner, the sizes, the loops' crossovers, the layout of each new leaf with its size and the pair's error budget with the drawn network: the offset of the three amplifiers with the FDA's noise gain of 2, the gain error, the distortion at the muxes', the followers' and the pads' outputs, and the common-mode error.
 
 ## Set-up
 
@@ -125,7 +131,7 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` builds the gm/ID tables, prints the sizing of the op amp and of the pair's follower and FDA, compiles the follower model, draws the five leaves and the macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, then every testbench of runab_iq at the typical corner, ending with the results tables of both. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the 30 samples of both offset rows. On a fresh clone with an empty HOME, on 8 cores, `make` took 7 minutes 26 seconds of wall time and 29 CPU-minutes (commit aef34cf), 4 minutes 23 seconds and 14 CPU-minutes before runab_iq was added. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
+`make` builds the gm/ID tables, prints the sizing of the op amp and of the pair's follower and FDA, compiles the follower model, draws the port's five leaves, the pair's three new leaves and the port's macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, then every testbench of runab_iq at the typical corner, ending with the results tables of both. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the 30 samples of both offset rows. On a fresh clone with an empty HOME, on 8 cores, `make` took 7 minutes 26 seconds of wall time and 29 CPU-minutes (commit aef34cf, before the pair's leaves were drawn; not timed since), 4 minutes 23 seconds and 14 CPU-minutes before runab_iq was added. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
 
 `make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME, on the commit that added the runab_iq documents (e8c9383), it took 21 minutes 39 seconds of wall time and 148 CPU-minutes (user and system) on 8 cores, against the 30 minutes that CI allows; the commits after it change only documents and the plot script, which `make check` does not run. Before runab_iq was added, the same run took 13 minutes 39 seconds and 85 CPU-minutes. `python3 scripts/run_time.py` sums the seconds between the first and last file of each run folder under `build/signoff/`, by configuration and bench. In that run the port's configuration took 8504 s over 107 runs (thd 2599 s, function 2310 s over 34 runs, model 1332 s, isolation 1187 s), runab_iq's 6685 s over 71 runs (iq_thd 3510 s over 12 runs, iq_offset 1015 s over 30 samples, iq_function 544 s), the decoder's 2037 s, the macro's 1228 s for its four flat thd runs, and the other leaves 19 to 677 s. Those seconds are wall time with eight configurations sharing the cores, so their sum (5.4 hours) overstates the CPU time about twice; runab_iq's benches took 2333 s in a run of its configuration alone, 5 minutes 57 seconds of wall time and 44 CPU-minutes.
 
