@@ -1331,13 +1331,14 @@ only the nodes that their figures read, as the transient benches did. The pair's
 
 With the pair's leaves added, the first clean-clone ``.ci/run`` took 21 minutes 22 seconds and
 140 CPU-minutes on 8 cores, over the 130 CPU-minutes aimed at, and failed twice (below: the
-function deck's step and the CMFB fault). Timing single runs from its run folders showed three
-more costs. Every operating point of the extracted blocks began with Newton from zero, which
-failed, then dynamic and true gmin stepping, which failed too, and only then source stepping,
-which converged: about 6 s of CPU for each operating point of the flat macro at ss_hot, of
-which 1 s is reading the netlist. The isolation benches take 16 of them a run. The
-configurations of the extracted blocks now start at source stepping (``noopiter
-gminsteps=0``), which takes 2.5 s there. The disabled benches, whose transient of 20 us ran at
+function deck's step and the CMFB fault). Single runs timed from its run folders showed where
+the time went. In the logs read (the port's isolation runs and the pair's offset samples), every
+operating point of the extracted blocks began with Newton from zero, which failed, then
+dynamic and true gmin stepping, which failed too, and only then source stepping, which
+converged: about 6 s of CPU for one operating point of the flat macro at ss_hot, of which 1 s
+is reading the netlist. The isolation benches take 16 of them a run. The configurations of
+the extracted blocks now start at source stepping (``noopiter gminsteps=0``), which takes
+2.5 s there. The disabled benches, whose transient of 20 us ran at
 the default 10 ns maximum step, now step up to 100 ns; the circuit is static but for the
 pad's one ramp. They keep gmin stepping (``.option gminsteps=1`` in the deck), because in a
 disabled circuit the floating nodes' state depends on the start: with source stepping the
@@ -1379,9 +1380,14 @@ extracted leaves:
        leaf and the macro, since the patch is in ``draw.py``)
      - caught by LVS as before
      - none
-     - 252 and about 45 for the fault's build
+     - 252 for the build alone, then 48 for the whole fault run
 
-The same run's folders timed ctrl_gap at 96 s of CPU a corner; a 0.5 ns step took 68 s but
+With all these changes ``.ci/run`` on a fresh clone took 20 minutes 21 seconds and 124
+CPU-minutes on 8 cores (commit bd2e10a). Every figure of every configuration equals that of a
+clean-clone run made before the last two changes of the table (131.7 CPU-minutes), compared
+row by row and corner by corner from the run folders.
+
+The first run's folders timed ctrl_gap at 96 s of CPU a corner; a 0.5 ns step took 68 s but
 moved the gap from 19.00 to 18.82 ns (0.9 %), close to the 1 % allowed, and it was not taken.
 
 Function deck: a step too small in one mismatch sample

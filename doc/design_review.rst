@@ -399,11 +399,15 @@ the output source's pull-up in its drawn macro, with the figures of ``.ci/run``.
      - CI time: with the pair's leaves extracted CI would reach about 200 CPU-minutes.
      - minor
      - Before the leaves were added, the thd benches settle for 2 us and record four periods
-       at 2 ns steps, the function benches take steps of up to 15 ns in their settled stretches,
-       ctrl_gap changes every 250 ns, isolation takes one operating point a selection, the
-       model's 1 MHz tone is timed as the thd bench, and every bench saves only what it
-       reads; each change moved its figures by less than 1 % (design notes, CI time). With
-       the leaves added, the extracted blocks' operating points start with source stepping,
-       where every one of them ended, and the disabled benches take steps of up to 100 ns.
-       ``.ci/run`` on a fresh clone took @CIWALL@ and @CICPU@ CPU-minutes on 8 cores.
+       at 2 ns steps, the function benches take steps of up to 15 ns (the port's) and 20 ns
+       (the pair's) in their settled stretches, ctrl_gap changes every 250 ns, isolation takes
+       one operating point a selection, the model's 1 MHz tone is timed as the thd bench, and
+       every bench saves only what it reads; each change moved its figures by less than 1 %
+       (design notes, CI time). With the leaves added, the extracted blocks' operating points
+       start with source stepping, where those of the enabled benches had ended after Newton
+       and gmin stepping failed, the disabled benches take
+       steps of up to 100 ns, the port's function bench stops its 30 mismatch samples after
+       the channel windows, and the op amp's planted layout fault redraws the op amp alone.
+       ``.ci/run`` on a fresh clone took 20 minutes 21 seconds and 124 CPU-minutes on 8 cores
+       (commit bd2e10a).
      - CI time, written in the README
