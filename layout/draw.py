@@ -118,6 +118,24 @@ def gate_contacts(x, length, fingers, edge, side):
     return first, last, middle
 
 
+def gate_bar(x, length, fingers, edge, side):
+    first, last, middle = gate_contacts(x, length, fingers, edge, side)
+    rect(M1, first, middle - 0.13, last, middle + 0.13)
+    return first, last, middle
+
+
+def tie_dummy(sx, middle, edge):
+    # a dummy's gate bar over all its strips, joined to the first one
+    rect(M1, sx[0] - 0.08, middle - 0.13, sx[-1] + 0.08, middle + 0.13)
+    rect(M1, sx[0] - 0.08, min(middle, edge), sx[0] + 0.08, max(middle, edge))
+
+
+def stub(x, y_from, y_to):
+    # gate stub in metal1 onto a metal2 line
+    rect(M1, x - 0.145, min(y_from, y_to) - 0.145, x + 0.145, max(y_from, y_to) + 0.145)
+    cuts(VIA1, x, y_to)
+
+
 def to_rail(xs, y_from, y_to):
     for sx in xs:
         rect(M1, sx - 0.1, min(y_from, y_to), sx + 0.1, max(y_from, y_to))
@@ -224,12 +242,10 @@ def two_stage(cells, pair, mirror_length, m7, m6, m5, switches):
             x = pair_x0 + 7.2 * column
             place(cells["pair"], x, row_y)
             sx = strips(x, 0.8, 5)
-            first, last, middle = gate_contacts(x, 0.8, 5, edge, side)
-            rect(M1, first, middle - 0.13, last, middle + 0.13)
+            first, last, middle = gate_bar(x, 0.8, 5, edge, side)
             if unit == "D":
                 # dummy: gate and every strip on vdd; the upper dummies reach vdd through the lower ones
-                rect(M1, sx[0] - 0.08, middle - 0.13, sx[-1] + 0.08, middle + 0.13)
-                rect(M1, sx[0] - 0.08, min(middle, edge - side * 0.1), sx[0] + 0.08, max(middle, edge - side * 0.1))
+                tie_dummy(sx, middle, edge - side * 0.1)
                 if side < 0:
                     to_rail(sx, row_y + 0.1, pair_low + pair_h - 0.1)
                 else:
@@ -238,10 +254,7 @@ def two_stage(cells, pair, mirror_length, m7, m6, m5, switches):
             strip_vias(sx[0::2], tail_y)
             strip_vias(sx[1::2], mirror_y if unit == "A" else first_y)
             # the rows take their stubs at different x, so an inp stub never meets an inn stub
-            stub = x + (1.9 if side < 0 else 4.3)
-            target = line_inn if unit == "A" else line_inp
-            rect(M1, stub - 0.145, min(middle, target) - 0.145, stub + 0.145, max(middle, target) + 0.145)
-            cuts(VIA1, stub, target)
+            stub(x + (1.9 if side < 0 else 4.3), middle, line_inn if unit == "A" else line_inp)
         for y in (tail_y, mirror_y, first_y):
             bus(M2, pair_x0, pair_end, y)
     bus(M2, 5.2, pair_end, line_inn, 0.6)
@@ -393,8 +406,7 @@ def two_stage(cells, pair, mirror_length, m7, m6, m5, switches):
     pdb_y, mpu6_x, mpu6_y = 3.3, pair_end + 5.46, 27.2
     place(cells["mpu6"], mpu6_x, mpu6_y)
     sx = strips(mpu6_x, 0.4, 1)
-    first, last, mpu6_gate = gate_contacts(mpu6_x, 0.4, 1, mpu6_y, -1)
-    rect(M1, first, mpu6_gate - 0.13, last, mpu6_gate + 0.13)
+    first, last, mpu6_gate = gate_bar(mpu6_x, 0.4, 1, mpu6_y, -1)
     pdb_x = (first + last) / 2
     to_rail(sx[:1], mpu6_y + 9.9, vdd_mid - 0.9)
     pbias6_y = mpu6_y + 5.0

@@ -3,8 +3,8 @@ import math
 import gdstk
 
 import draw
-from draw import (M1, M2, M3, M4, M5, NWELL, TGO, TM1, VIA1, bus, cuts, gate_contacts, label, pcell, place,
-                  rail, rect, row_width, snap, stack, strip_vias, strips, to_rail)
+from draw import (M1, M2, M3, M4, M5, NWELL, TGO, TM1, VIA1, bus, cuts, gate_bar, gate_contacts, label, pcell,
+                  place, rail, rect, row_width, snap, stack, strip_vias, strips, stub, tie_dummy, to_rail)
 
 # rows, bottom up
 PD_LOW, VSS_A = -4.2, 1.0
@@ -60,18 +60,6 @@ def hrect(layer, side, near, y0, far, y1):
     rect(layer, x0, y0, x1, y1)
 
 
-def gate_bar(x, length, fingers, edge, side):
-    first, last, middle = gate_contacts(x, length, fingers, edge, side)
-    rect(M1, first, middle - 0.13, last, middle + 0.13)
-    return first, last, middle
-
-
-def tie_dummy(sx, middle, edge):
-    # a dummy's gate bar over all its strips, joined to the first one
-    rect(M1, sx[0] - 0.08, middle - 0.13, sx[-1] + 0.08, middle + 0.13)
-    rect(M1, sx[0] - 0.08, min(middle, edge), sx[0] + 0.08, max(middle, edge))
-
-
 def matched_row(cell, xs, order, y, height, fingers, length, side, rail_y, lines, buses, stub_dx):
     # one unit a column, sources to rail_y; gates below (side -1) or above (+1) onto lines[kind],
     # drains onto buses[kind]; a dummy "-" has its gate and every strip on the rail
@@ -94,12 +82,6 @@ def matched_row(cell, xs, order, y, height, fingers, length, side, rail_y, lines
 def single_via(x, y):
     rect(M1, x - 0.155, y - 0.25, x + 0.155, y + 0.25)
     cuts(VIA1, x, y)
-
-
-def stub(x, y_from, y_to):
-    # gate stub in metal1 onto a metal2 line
-    rect(M1, x - 0.145, min(y_from, y_to) - 0.145, x + 0.145, max(y_from, y_to) + 0.145)
-    cuts(VIA1, x, y_to)
 
 
 def riser(x, y0, y1, taps, layer=M3, width=0.6):
