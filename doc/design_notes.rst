@@ -1390,6 +1390,12 @@ row by row and corner by corner from the run folders.
 The first run's folders timed ctrl_gap at 96 s of CPU a corner; a 0.5 ns step took 68 s but
 moved the gap from 19.00 to 18.82 ns (0.9 %), close to the 1 % allowed, and it was not taken.
 
+Model spectrum plot after the shorter tone
+   With the model's 1 MHz tone recorded over four periods instead of eight, ``datasheet/plots.py``
+   still read harmonic k of that tone from bin 8k and stopped with an index past the end of the
+   spectrum. It now takes each tone's number of periods from ``runab/model.py``, so the two cannot
+   part again.
+
 Function deck: a step too small in one mismatch sample
    With the maximum step at 20 ns, mismatch sample 10 of the port's function row stopped at
    7.16 us, about 160 ns after the re-enable while the pad slewed from 1.5 V toward 0.3 V,
