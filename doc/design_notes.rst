@@ -1381,6 +1381,11 @@ extracted leaves:
      - caught by LVS as before
      - none
      - 252 for the build alone, then 48 for the whole fault run
+   * - layout: one klayout a leaf serves all its PCells (was one klayout a PCell, whose start
+       and loading of the kit's library took about 2.4 of its 2.6 s)
+     - every leaf's GDS and the macro's equal layer by layer, labels included
+     - none
+     - ``make -B layout`` 252 and 33
 
 With all these changes ``.ci/run`` on a fresh clone took 20 minutes 21 seconds and 124
 CPU-minutes on 8 cores (commit bd2e10a). Every figure of every configuration equals that of a

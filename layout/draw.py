@@ -1,3 +1,4 @@
+import atexit
 import json
 import math
 import os
@@ -28,6 +29,7 @@ PAD = (0.155, 0.25, 0.25, 0.25, 0.5, 1.0)  # half pads, Metal1 up to TopMetal1
 library = None
 top = None
 made = {}
+server = None
 
 
 def begin(name):
@@ -60,6 +62,28 @@ def label(layer, text, x, y):
     top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
+def pcell_server():
+    # one klayout for every PCell of a leaf: starting it and loading the kit's library takes most
+    # of the time of a PCell. The library writes a preprocessed module under a fixed name in the
+    # temporary directory and removes it after loading; a private TMPDIR keeps layouts drawn side
+    # by side apart
+    global server
+    if server is None:
+        private = tempfile.TemporaryDirectory(prefix="runab_pcell_")
+        env = dict(os.environ, TMPDIR=private.name,
+                   KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+        server = subprocess.Popen(["klayout", "-zz", "-r", str(PCELL_SCRIPT)], env=env, text=True,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE)
+
+        def stop():
+            server.stdin.close()
+            server.wait()
+            private.cleanup()
+
+        atexit.register(stop)
+    return server
+
+
 def pcell(name, kind, **params):
     # cells are named after their block, so that leaves read into one macro never share a name
     name = f"{top.name}_{name}"
@@ -67,13 +91,16 @@ def pcell(name, kind, **params):
         return made[name]
     PCELLS.mkdir(parents=True, exist_ok=True)
     path = PCELLS / f"{name}.gds"
-    # the kit's PCell library writes a preprocessed module under a fixed name in the temporary
-    # directory and removes it after loading; a private TMPDIR keeps layouts drawn side by side apart
-    with tempfile.TemporaryDirectory(prefix="runab_pcell_") as private:
-        env = dict(os.environ, TMPDIR=private,
-                   KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
-        subprocess.run(["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"kind={kind}", "-rd", f"name={name}",
-                        "-rd", f"params={json.dumps(params)}", "-rd", f"out={path}"], env=env, check=True)
+    klayout = pcell_server()
+    klayout.stdin.write(json.dumps(dict(kind=kind, name=name, params=params, out=str(path))) + "\n")
+    klayout.stdin.flush()
+    while True:
+        answer = klayout.stdout.readline()
+        if not answer:
+            raise RuntimeError(f"klayout stopped before writing PCell {name} ({kind})")
+        if answer.strip() == f"pcell written {name}":
+            break
+        print(answer, end="", file=sys.stderr)
     cell = gdstk.read_gds(str(path)).cells[0]
     library.add(cell)
     made[name] = cell
