@@ -632,8 +632,10 @@ transistors' HD2 rises by less from 1 to 5 MHz, the rest is a flat share, and el
 zero. The other four terms are fitted. Where the
 distortion terms cannot bring HD2 and HD3 within 0.5 dB of the transistors' at both tones,
 the bench still prints the loop and slew figures, and no figure of the tones or of the long
-record. The figures come from ``signoff run signoff/runab.toml`` (source: model against
-extracted leaves).
+record. ``signoff run signoff/runab.toml`` runs this bench at the four corners. The figures
+below and the fitted parameters after them come from one run of it,
+``signoff sim signoff/runab.toml model --corner tt,ss_cold,ss_hot,ff_cold`` on commit
+fcf3fb5 (source: model against extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +650,7 @@ extracted leaves).
    * - tt
      - 98.0
      - 95.5
-     - 64.3, 185.0
+     - 64.3, 184.9
      - -90.7, -103.4
      - -75.3, -95.0
      - 75.3
@@ -687,6 +689,92 @@ DC sweeps at ff_cold, made once outside CI, the transistors' static HD2 is -114.
 e2 gives -94.3 dBc of the opposite sign, so below 1 MHz the model's HD2 at ff_cold levels off
 near -94 dBc where the transistors' keeps falling. The model's long records are read at
 5 MHz, where the fit holds.
+
+The fitted parameters at each corner are those that the same run wrote into ``model.json`` in
+each corner's run folder, rounded to five digits and in the units of a ``.model`` card. g2 is
+not fitted and stays at its default of 1 mS, since it only scales the second node's current.
+The defaults in ``model/runab_follower.va`` are not a fit to any corner, so a simulation of
+the model sets the corner's row on its ``.model`` card, as the model bench's decks do
+(``benches/model/follower_tone.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - gm1 (S)
+     - 1.2518m
+     - 1.2562m
+     - 1.014m
+     - 1.5795m
+   * - imax (A)
+     - 243.01u
+     - 227.94u
+     - 223.96u
+     - 270.1u
+   * - r1 (Ohm)
+     - 10.319Meg
+     - 11.834Meg
+     - 12.347Meg
+     - 8.185Meg
+   * - c1 (F)
+     - 1.95p
+     - 1.95p
+     - 1.95p
+     - 1.95p
+   * - f2 (Hz)
+     - 252.8Meg
+     - 328.1Meg
+     - 261.39Meg
+     - 243.44Meg
+   * - vmin (V)
+     - 9.2729m
+     - 7.0963m
+     - 12.193m
+     - 6.824m
+   * - vmax (V)
+     - 3.2932
+     - 2.9957
+     - 2.9921
+     - 3.5943
+   * - vsoft (V)
+     - 25m
+     - 25m
+     - 25m
+     - 25m
+   * - vcm0 (V)
+     - 0.9
+     - 0.9
+     - 0.9
+     - 0.9
+   * - k2 (1/V)
+     - 0.011736
+     - 0.01419
+     - 0.0073839
+     - 0.018171
+   * - k3 (1/V^2)
+     - -0.011589
+     - -0.010731
+     - -0.017164
+     - -0.0078173
+   * - ctail (F)
+     - 55.863f
+     - 68.528f
+     - 86.371f
+     - 1.4575e-20
+   * - a3
+     - 0.060115
+     - 0.11721
+     - -0.033773
+     - 0.11338
+   * - e2 (1/V)
+     - 0
+     - 0
+     - 0
+     - 7.6227e-05
 
 Decoder logic
 -------------

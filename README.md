@@ -116,7 +116,7 @@ Every figure is the worst over the four corners of runab, from one run of `make 
 | FDA amplifier alone, common-mode loop phase margin | at least 55 deg | 63.4 deg | ff_cold | signoff/runab_fda_amp.toml | extracted |
 | FDA network alone, differential loop phase margin | at least 55 deg | 92.1 deg | ff_cold | signoff/runab_fda_network.toml | extracted |
 
-Each of the four configurations of runab_iq and its new leaves ends in SIGNOFF PASS: every row is met at every corner, the stretch row included. The three new leaves are DRC clean and LVS matched. The pair's planted faults are caught: the CMFB amplifier's inputs exchanged, in its schematic and its drawing alike, by the common-mode row under mismatch (1495 mV off vocm in every one of the 30 samples), and one strip of the network's Rin_p drawn onto the other side's summing node, by LVS. `signoff/pending` holds one item, the pair's macro, which is not drawn yet. The function bench enables the pair on I at +1.2 V between the inputs, selects Q at -1.2 V and disables it, with vocm at 1.4 V and again at 1.6 V; both pads settle at vocm plus or minus half the difference within 1 mV in 0.87 to 1.07 us after enable (ff_cold to ss_hot), of which pbias's charge takes about 0.16 us and the common-mode loop's start the rest (datasheet, Enable and select of the pair). On disable the pads no longer rise, but dip by 143 to 168 mV for a few tens of nanoseconds, which no row bounds.
+Each of the four configurations of runab_iq and its new leaves ends in SIGNOFF PASS: every row is met at every corner, the stretch row included. The three new leaves are DRC clean and LVS matched. The pair's planted faults are caught: the CMFB amplifier's inputs exchanged, in its schematic and its drawing alike, by the common-mode row under mismatch (1495 mV off vocm in every one of the 30 samples), and one strip of the network's Rin_p drawn onto the other side's summing node, by LVS. `signoff/pending` holds two items: the pair's macro, which is not drawn yet, and runab's bypass switch, whose locked row waits for the bypass mode. The function bench enables the pair on I at +1.2 V between the inputs, selects Q at -1.2 V and disables it, with vocm at 1.4 V and again at 1.6 V; both pads settle at vocm plus or minus half the difference within 1 mV in 0.87 to 1.07 us after enable (ff_cold to ss_hot), of which pbias's charge takes about 0.16 us and the common-mode loop's start the rest (datasheet, Enable and select of the pair). On disable the pads no longer rise, but dip by 143 to 168 mV for a few tens of nanoseconds, which no row bounds.
 
 ![runab_iq enable and select at tt](doc/figures/runab_iq_function.png)
 
@@ -151,7 +151,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngs
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the four crossing corners, run once outside CI |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `model/` | Verilog-A model of the follower, fitted by `runab/model.py` |
+| `model/` | Verilog-A model of the follower, fitted per corner by `runab/model.py`; the parameter sets are in the datasheet's Model section |
 | `rtl/` | SystemVerilog of the decoder's function, the reference of the hv gate netlist |
 | `flow/` | OpenROAD flow configuration, constraints and script of the decoder RTL |
 | `datasheet/` | configuration of the datasheet's own runs, and the plot script |
