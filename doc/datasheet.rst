@@ -691,8 +691,9 @@ near -94 dBc where the transistors' keeps falling. The model's long records are 
 5 MHz, where the fit holds.
 
 The fitted parameters at each corner are those that the same run wrote into ``model.json`` in
-each corner's run folder, rounded to five digits and in the units of a ``.model`` card. g2 is
-not fitted and stays at its default of 1 mS, since it only scales the second node's current.
+each corner's run folder, rounded to five significant digits and in the units of a ``.model``
+card. g2 is not fitted and stays at its default of 1 mS, since it only scales the second
+node's current.
 The defaults in ``model/runab_follower.va`` are not a fit to any corner, so a simulation of
 the model sets the corner's row on its ``.model`` card, as the model bench's decks do
 (``benches/model/follower_tone.sp``).

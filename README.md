@@ -133,7 +133,7 @@ make
 
 `make` builds the gm/ID tables, prints the sizing of the op amp and of the pair's follower and FDA, compiles the follower model, draws the port's five leaves, the pair's three new leaves and the port's macro into `build/gds/` (with the macro's LEF in `build/lef/`) and runs every testbench of the port at the typical corner on the flat macro, then every testbench of runab_iq at the typical corner, ending with the results tables of both. It leaves out the whole-port mismatch row, which `make check` runs, and keeps the 30 samples of both offset rows. On a fresh clone with an empty HOME, on 8 cores, `make` took 7 minutes 26 seconds of wall time and 29 CPU-minutes (commit aef34cf, before the pair's leaves were drawn; not timed since), 4 minutes 23 seconds and 14 CPU-minutes before runab_iq was added. `make layout` draws the leaves and the macro alone, `make pictures` redraws their pictures in `doc/figures/`, and `make wiring` prints the wiring capacitance of the nets between the leaves from the macro's flat extraction, with the loads that the benches which instantiate a leaf alone take from it.
 
-`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME, on the commit that judged every row of runab_iq with its leaves extracted (bd2e10a), it took 20 minutes 21 seconds of wall time and 124 CPU-minutes (user and system) on 8 cores, against the 30 minutes that CI allows and the 130 CPU-minutes aimed at; the commits after it change documents, and the layout scripts' shared helpers and their PCell calls (one klayout a leaf), with every GDS equal layer by layer to that run's. Before the pair's leaves were drawn (commit e8c9383) the same run took 21 minutes 39 seconds and 148 CPU-minutes, and before runab_iq was added 13 minutes 39 seconds and 85 CPU-minutes. These figures are those of one machine; the same run can take longer on another machine with the same number of cores. On commit 2b827e2, whose change from that run is in documents and the pending list alone, the same clean-clone run took 33 minutes 16 seconds of wall time and 254 CPU-minutes, over the 30 minutes aimed at: it made the same 107 and 71 runs of the two IPs with every row's figure equal, and each bench took about 2.1 times the seconds given below, so the machine, not the benches, ran slower. `python3 scripts/run_time.py` sums the seconds between the first and last file of each run folder under `build/signoff/`, by configuration and bench. In that run the port's configuration took 5954 s over 107 runs (function 1869 s over 34 runs, thd 1260 s, model 1114 s, select 613 s, isolation 505 s), runab_iq's 6152 s over 71 runs (iq_thd 2537 s over 12 runs, iq_loop 1228 s, iq_function 753 s, iq_offset 630 s over 30 samples), the decoder's 1714 s, the macro's 683 s for its four flat thd runs, the pair's three new leaves 365 to 544 s each for their loop bench at four corners, and the port's other leaves 29 to 742 s. Those seconds are wall time with eleven configurations sharing the cores, so their sum (4.8 hours) overstates the CPU time more than twice. The design notes (CI time) give what each bench was shortened by and that its figures held.
+`make check` is the test command: it builds the tables, the model and the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, side by side. In `.ci/run` on a fresh clone with an empty HOME, on the commit that judged every row of runab_iq with its leaves extracted (bd2e10a), it took 20 minutes 21 seconds of wall time and 124 CPU-minutes (user and system) on 8 cores, against the 30 minutes that CI allows and the 130 CPU-minutes aimed at; the commits after it change documents, and the layout scripts' shared helpers and their PCell calls (one klayout a leaf), with every GDS equal layer by layer to that run's. Before the pair's leaves were drawn (commit e8c9383) the same run took 21 minutes 39 seconds and 148 CPU-minutes, and before runab_iq was added 13 minutes 39 seconds and 85 CPU-minutes. These figures are those of one machine; the same run can take longer on another machine with the same number of cores. `python3 scripts/run_time.py` sums the seconds between the first and last file of each run folder under `build/signoff/`, by configuration and bench. In that run the port's configuration took 5954 s over 107 runs (function 1869 s over 34 runs, thd 1260 s, model 1114 s, select 613 s, isolation 505 s), runab_iq's 6152 s over 71 runs (iq_thd 2537 s over 12 runs, iq_loop 1228 s, iq_function 753 s, iq_offset 630 s over 30 samples), the decoder's 1714 s, the macro's 683 s for its four flat thd runs, the pair's three new leaves 365 to 544 s each for their loop bench at four corners, and the port's other leaves 29 to 742 s. Those seconds are wall time with eleven configurations sharing the cores, so their sum (4.8 hours) overstates the CPU time more than twice. The design notes (CI time) give what each bench was shortened by and that its figures held. On commit 2b827e2, whose change from bd2e10a is in documents, the pending list and the layout scripts' helpers and PCell calls (every GDS equal) alone, the same clean-clone run took 33 minutes 16 seconds of wall time and 254 CPU-minutes, over the 30 minutes aimed at: it made the same 107 and 71 runs of the two IPs with every row's figure equal, and each bench took about 2.1 times its seconds of the bd2e10a run, so the machine, not the benches, ran slower.
 
 `make crossings` runs each block's shortest bench at the four crossing corners of `crossings/runab_crossings.toml`, once, outside CI. `make load-sweep` runs the loop bench over 0.1 to 100 pF of pad load and the function bench over 1 to 100 pF at every corner, and `make offset-300` the offset bench with 300 mismatch samples at tt; the datasheet records both. `make datasheet` runs the datasheet's own benches (noise, the mux and the buffer alone, the buffer at 5 MHz) through `datasheet/runab_datasheet.toml` and redraws its plots. `make logic` and `make flow` run the decoder RTL's testbench and its OpenROAD flow alone.
 
